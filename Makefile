@@ -1,0 +1,30 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/sch/%.spice)
+CONFIG := signoff/nonaramp.toml
+
+.PHONY: all netlist osc test signoff clean
+
+all: netlist
+
+# SCHEMATICS
+netlist: $(NETLISTS)
+
+build/sch/%.spice: xschem/%.sch
+	@mkdir -p build/sch "$$HOME/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/sch -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# MAIN JOB
+osc: netlist
+	signoff sim $(CONFIG) osc --corner tt
+
+# TESTS
+test: netlist
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

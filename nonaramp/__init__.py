@@ -1,0 +1,1 @@
+"""Measurement, trim search and model code for the Nonaramp oscillator."""

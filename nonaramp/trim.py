@@ -1,0 +1,181 @@
+"""Trim search: the code that brings the clock to 250 kHz at 27 C and 1.8 V, then that code
+held at the corner's own supply and temperature and at both ends of the supply range.
+
+Run by signoff as a command bench. Prints code, untrimmed_khz, freq_khz (three times) and
+supply_shift_pct.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+TARGET_KHZ = 250.0
+DEFAULT_CODE = 44
+CODES = 128
+SUPPLY_RANGE = (1.62, 1.98)
+MAX_RUNS = 8
+
+# R_hp(code) / R_hp(44): 0.76 at code 0 to 1.45 at code 127 in equal steps
+R_START, R_STEP = 0.76, (1.45 - 0.76) / 127
+
+
+class TrimError(RuntimeError):
+    """The search could not run or could not converge."""
+
+
+def relative_resistance(code):
+    return R_START + R_STEP * code
+
+
+def predict_code(code, freq, target):
+    """Code whose R_hp brings freq to target, with f proportional to 1/R_hp."""
+    wanted = relative_resistance(code) * freq / target
+    return min(CODES - 1, max(0, round((wanted - R_START) / R_STEP)))
+
+
+def find_code(measure, target=TARGET_KHZ, start=DEFAULT_CODE, max_runs=MAX_RUNS):
+    """Search the code whose frequency lies nearest the target.
+
+    measure(code) returns the frequency in kHz; it falls as the code rises. Returns
+    (code, frequency, runs) where runs maps every measured code to its frequency.
+    """
+    runs = {}
+
+    def run(code):
+        if code not in runs:
+            if len(runs) >= max_runs:
+                raise TrimError(f"no bracket of {target} kHz after {max_runs} runs: {runs}")
+            freq = measure(code)
+            if freq is None or not math.isfinite(freq) or freq <= 0:
+                raise TrimError(f"code {code} gave no frequency ({freq})")
+            runs[code] = freq
+        return runs[code]
+
+    code = start
+    while True:
+        freq = run(code)
+        guess = predict_code(code, freq, target)
+        if guess == code or guess in runs:
+            break
+        code = guess
+
+    # bracket the target between two adjacent codes
+    while True:
+        freq = run(code)
+        step = 1 if freq > target else -1
+        neighbour = code + step
+        if neighbour < 0 or neighbour >= CODES:
+            return code, freq, runs
+        other = run(neighbour)
+        if (freq - target) * (other - target) <= 0:
+            best = min((code, neighbour), key=lambda c: abs(runs[c] - target))
+            return best, runs[best], runs
+        code = neighbour
+
+
+def spread_pct(values, reference):
+    return (max(values) - min(values)) / reference * 100.0
+
+
+# SIMULATION
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+class Simulator:
+    """Runs a whole-macro deck on the cells that signoff netlisted, at a chosen code, supply and temperature."""
+
+    def __init__(self, root, header, netlist, folder):
+        self.root = root
+        self.folder = folder
+        self.netlist = netlist
+        with open(header) as handle:
+            self.header = [line for line in handle.read().splitlines()
+                           if not line.lower().startswith((".temp", ".param vdd"))]
+        self.count = 0
+
+    def deck_text(self, bench, code, vdd, temp):
+        with open(os.path.join(self.root, "benches", bench + ".sp")) as handle:
+            deck = handle.read().replace("$ROOT", self.root).splitlines()
+        body = []
+        for line in deck[1:]:
+            if line.startswith(".param code="):
+                line = re.sub(r"code=\S+", f"code={code}", line)
+            body.append(line)
+        return "\n".join([f"* {bench} run: code {code}, {vdd} V, {temp} C", *self.header,
+                          f".temp {temp}", f".param vdd={vdd}", f".include {self.netlist}", *body]) + "\n"
+
+    def run(self, bench, code, vdd, temp):
+        """Simulate one deck in the run folder and return the figures it printed."""
+        self.count += 1
+        name = os.path.join(self.folder, f"{bench}_{self.count:02d}")
+        with open(name + ".sp", "w") as handle:
+            handle.write(self.deck_text(bench, code, vdd, temp))
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], capture_output=True, text=True,
+                                cwd=self.folder, timeout=1200)
+        with open(name + ".log", "w") as handle:
+            handle.write(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise TrimError(f"run {name}.sp failed (exit {result.returncode})")
+        return parse_figures(result.stdout)
+
+    def frequency(self, code, vdd, temp):
+        figures = self.run("osc", code, vdd, temp)
+        if "freq_khz" not in figures:
+            raise TrimError(f"osc run at code {code}, {vdd} V, {temp} C gave no frequency")
+        return figures["freq_khz"]
+
+
+def corner_environment():
+    """The run folder, netlist and corner that signoff hands a command bench."""
+    try:
+        return dict(root=os.getcwd(), header=os.environ["SIGNOFF_HEADER"],
+                    netlist=os.environ["SIGNOFF_NETLIST"], folder=os.environ["SIGNOFF_DIR"],
+                    vdd=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ["SIGNOFF_TEMP"]))
+    except (KeyError, ValueError) as error:
+        raise TrimError(f"signoff environment incomplete: {error}") from error
+
+
+def search(sim):
+    """Trim at 27 C and 1.8 V for the corner's process."""
+    return find_code(lambda c: sim.frequency(c, 1.8, 27))
+
+
+def main():
+    try:
+        env = corner_environment()
+    except TrimError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    sim = Simulator(env["root"], env["header"], env["netlist"], env["folder"])
+    vdd, temp = env["vdd"], env["temp"]
+    try:
+        code, trimmed, runs = search(sim)
+        at_corner = sim.frequency(code, vdd, temp)
+        supply = [at_corner] + [sim.frequency(code, v, temp) for v in SUPPLY_RANGE if v != vdd]
+    except TrimError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"code = {code}")
+    print(f"untrimmed_khz = {runs[DEFAULT_CODE]:.3f}")
+    print(f"search_khz = {trimmed:.3f}")
+    for freq in supply:
+        print(f"freq_khz = {freq:.3f}")
+    print(f"supply_shift_pct = {spread_pct(supply, at_corner):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

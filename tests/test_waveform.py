@@ -1,0 +1,89 @@
+import numpy as np
+import pytest
+
+from nonaramp.waveform import MeasureError, crossings, load_wrdata, settle_error_pct, turnaround_departure
+
+
+def triangle(period=4e-6, low=0.45, high=1.35, cycles=3, steps=(), dt=1e-9):
+    """Ideal triangle starting at low, rising first; steps[k] is added after turnaround k."""
+    time = np.arange(0, cycles * period, dt)
+    phase = (time % period) / period
+    ramp = np.where(phase < 0.5, low + (high - low) * 2 * phase, high - (high - low) * 2 * (phase - 0.5))
+    turns = np.arange(1, 2 * cycles) * period / 2
+    for turn, step in zip(turns, steps):
+        ramp = ramp + np.where(time > turn, step, 0.0)
+    return time, ramp
+
+
+def test_crossings_rising_and_falling():
+    time = np.linspace(0.1, 0.9, 801)
+    value = np.sin(2 * np.pi * 2 * time)
+    assert np.allclose(crossings(time, value, 0.0, True), [0.5], atol=1e-4)
+    assert np.allclose(crossings(time, value, 0.0, False), [0.25, 0.75], atol=1e-4)
+
+
+def test_settle_error_known_answer():
+    periods = [6e-6, 5e-6, 4.3e-6, 4.2e-6, 4.08e-6, 4.0e-6, 4.0e-6, 4.0e-6]
+    edges = np.concatenate([[1e-6], 1e-6 + np.cumsum(periods)])
+    time = np.arange(0, edges[-1] + 1e-6, 1e-9)
+    clock = np.zeros_like(time)
+    for start, stop in zip(edges[:-1], edges[1:]):
+        clock[(time >= start) & (time < start + 0.5 * (stop - start))] = 1.8
+    # periods starting 10 us after a wake at 1 us: those from 11 us on
+    error, final = settle_error_pct(time, clock, 0.9, wake=1e-6, after=10e-6)
+    assert final == pytest.approx(4.0e-6, rel=1e-3)
+    # the first period starting past 11 us begins at 12 us and lasts 4.3 us
+    assert error == pytest.approx(7.5, abs=0.05)
+
+
+def test_settle_error_needs_periods():
+    time = np.linspace(0, 10e-6, 1000)
+    with pytest.raises(MeasureError):
+        settle_error_pct(time, np.zeros_like(time), 0.9, wake=0.0)
+
+
+def test_clean_triangle_has_no_departure():
+    time, ramp = triangle()
+    worst, each = turnaround_departure(time, ramp)
+    assert len(each) == 5
+    assert worst < 2e-5
+
+
+def test_step_at_turnaround_is_found():
+    time, ramp = triangle(steps=(0.0, 2e-3, 0.0, 0.0), dt=1e-10)
+    worst, each = turnaround_departure(time, ramp)
+    assert worst == pytest.approx(2e-3, rel=0.1)
+    assert np.argmax(each) == 1
+
+
+@pytest.mark.parametrize("steps, expected", [((1e-3, -3e-3, 0, 0), 3e-3), ((-3e-3, 1e-3, 0, 0), 3e-3)])
+def test_worst_turnaround_in_either_order(steps, expected):
+    worst, _ = turnaround_departure(*triangle(steps=steps, dt=1e-10))
+    assert worst == pytest.approx(expected, rel=0.1)
+
+
+def test_overshoot_alone_is_not_a_departure():
+    time, ramp = triangle(low=0.44, high=1.36)
+    worst, _ = turnaround_departure(time, ramp)
+    assert worst < 2e-5
+
+
+def test_load_wrdata_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(MeasureError):
+        load_wrdata(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.1\n1e-9 oops\n2e-9 0.3\n")
+    with pytest.raises(MeasureError):
+        load_wrdata(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("0 0.1 2\n1e-9 0.2 2\n2e-9 0.3 2\n")
+    with pytest.raises(MeasureError):
+        load_wrdata(short)
+
+
+def test_load_wrdata_reads_pairs(tmp_path):
+    path = tmp_path / "tri.txt"
+    path.write_text("".join(f" {k * 1e-9:e} {0.1 * k:e}\n" for k in range(5)))
+    time, (value,) = load_wrdata(path)
+    assert time[-1] == pytest.approx(4e-9)
+    assert value[2] == pytest.approx(0.2)
