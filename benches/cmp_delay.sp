@@ -1,7 +1,6 @@
 comparator delay, supply current and threshold kickback
-* TRI rises at the real slope from just below VL to just past VH and falls back,
-* so nr_cmp_n sees the rising crossing of VH and nr_cmp_p the falling crossing of VL.
-* The slope follows the ramp current, which scales as VDD/R over the locked corners.
+* The ramp current scales as VDD/R, and R moves with VDD across the locked corners,
+* so the slope is taken as the square of VDD: 0.36 mV/ns at ss_cold, 0.45 at tt.
 .param slope = {0.45e6*(vdd/1.8)**2}
 .param vh = {0.75*vdd}
 .param vl = {0.25*vdd}
@@ -20,6 +19,7 @@ vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 rpd pds pd 1k
 
 * RAMP AND FILTERED THRESHOLDS
+* One slow triangle from below VL to past VH and back, so each comparator sees its own crossing.
 vtri tris 0 pwl(0 {tri_lo} {t0} {tri_lo} {t1} {tri_hi} {t2} {tri_end})
 rtri tris tri 1k
 ctri tri 0 5p

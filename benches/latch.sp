@@ -1,10 +1,8 @@
 latch switch drive overlap, clock delay and power-down
-* PD holds the first microsecond. R then moves the latch to discharge at 1.5 us and S
-* back to charge at 2.5 us. From 3.55 to 3.6 us both inputs are high. R at 4.5 us leaves
-* the discharge state, from which PD at 5 us must force the charge state again.
-.param hv = {vdd/2}
 
 * SUPPLIES AND INPUTS
+* R at 1.5 us and S at 2.5 us flip the latch. Both are high from 3.55 to 3.6 us.
+* PD returns at 5 us from the discharge state that R set at 4.5 us.
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vpd pds 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd} 5.5u {vdd} 5.501u 0)

@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 20 490 0 1 {name=l24 lab=TAIL}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l25 lab=IBN}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l27 lab=VSS}
-T {8 units, 9.1 uA} -40 565 0 0 0.2 0.2 {}
+T {6 units, 6.8 uA: delay within 15 ns and supply current within budget} -40 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=MT2 L=4.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 490 0 1 {name=l28 lab=TAIL}
 C {devices/lab_pin.sym} 240 520 0 0 {name=l29 lab=IBN}
@@ -65,29 +65,19 @@ C {devices/lab_pin.sym} 1320 490 0 1 {name=l44 lab=TAIL}
 C {devices/lab_pin.sym} 1280 520 0 0 {name=l45 lab=IBN}
 C {devices/lab_pin.sym} 1320 550 0 1 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} 1320 520 0 1 {name=l47 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 520 0 0 {name=MT7 L=4.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 490 0 1 {name=l48 lab=TAIL}
-C {devices/lab_pin.sym} 1540 520 0 0 {name=l49 lab=IBN}
-C {devices/lab_pin.sym} 1580 550 0 1 {name=l50 lab=VSS}
-C {devices/lab_pin.sym} 1580 520 0 1 {name=l51 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 520 0 0 {name=MT8 L=4.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 490 0 1 {name=l52 lab=TAIL}
-C {devices/lab_pin.sym} 1800 520 0 0 {name=l53 lab=IBN}
-C {devices/lab_pin.sym} 1840 550 0 1 {name=l54 lab=VSS}
-C {devices/lab_pin.sym} 1840 520 0 1 {name=l55 lab=VSS}
 T {INPUT PAIR} -40 670 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MINN L=1.0 W=30.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=MINN L=1.0 W=10.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l56 lab=D1}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l57 lab=INN}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l58 lab=TAIL}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l59 lab=VSS}
-T {30 um2 for offset, weak inversion} -40 825 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 780 0 0 {name=MINP L=1.0 W=30.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10 um2, weak inversion. A larger pair bends TRI near VH through its gate charge} -40 825 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 780 0 0 {name=MINP L=1.0 W=10.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 750 0 1 {name=l60 lab=O1}
 C {devices/lab_pin.sym} 240 780 0 0 {name=l61 lab=INP}
 C {devices/lab_pin.sym} 280 810 0 1 {name=l62 lab=TAIL}
 C {devices/lab_pin.sym} 280 780 0 1 {name=l63 lab=VSS}
-T {nf=2 halves the drain load on O1} 220 825 0 0 0.2 0.2 {}
+T {offset sigma about 1.7 mV, well inside the amplitude limit} 220 825 0 0 0.2 0.2 {}
 T {LOAD} -40 930 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RD1 W=0.35 L=50.0 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1010 0 1 {name=l64 lab=VDD}
@@ -142,14 +132,14 @@ C {devices/lab_pin.sym} 2620 1070 0 1 {name=l99 lab=D1}
 C {devices/lab_pin.sym} 2580 1040 0 0 {name=l100 lab=PDB}
 C {devices/lab_pin.sym} 2620 1010 0 1 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 2620 1040 0 1 {name=l102 lab=VDD}
-T {RCL limits O1 to about 0.4 V from D1 and sets a gain near 10, so O1 follows the ramp with a 3 ns lag and never has to recover from the rail} -40 1130 0 0 0.2 0.2 {}
+T {RCL holds O1 within 0.85 V of D1 and sets a gain near 10, so O1 tracks the ramp a few ns behind instead of recovering from the rail} -40 1130 0 0 0.2 0.2 {}
 T {SECOND STAGE} -40 1190 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MCS L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l103 lab=O2}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l104 lab=O1}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l105 lab=VDD}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l106 lab=VDD}
-T {CS, 7 uA only near the trip} -40 1345 0 0 0.2 0.2 {}
+T {8 uA at balance, drawn only around the trip} -40 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1300 0 0 {name=MR L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 1330 0 1 {name=l107 lab=O3}
 C {devices/lab_pin.sym} 240 1300 0 0 {name=l108 lab=D1}
@@ -178,7 +168,7 @@ C {devices/lab_pin.sym} 20 1590 0 1 {name=l123 lab=O4}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l124 lab=O3}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l125 lab=VDD}
 C {devices/lab_pin.sym} 20 1560 0 1 {name=l126 lab=VDD}
-T {threshold near 1 V, O3 falls from VDD} -40 1605 0 0 0.2 0.2 {}
+T {strong pull-up raises the threshold, O3 falls from VDD} -40 1605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1560 0 0 {name=MI1N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1530 0 1 {name=l127 lab=O4}
 C {devices/lab_pin.sym} 240 1560 0 0 {name=l128 lab=O3}

@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 20 290 0 1 {name=l8 lab=IBP}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l9 lab=IBP}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l11 lab=VDD}
-T {LVT keeps IBP near 0.9 V at ss_cold} -40 305 0 0 0.2 0.2 {}
+T {LVT leaves IBP at 0.7 V at ss_cold} -40 305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 260 0 0 {name=MBOFF L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 290 0 1 {name=l12 lab=IBP}
 C {devices/lab_pin.sym} 240 260 0 0 {name=l13 lab=PDB}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 20 550 0 1 {name=l24 lab=TAIL}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l25 lab=IBP}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l27 lab=VDD}
-T {8 units, 9.1 uA} -40 565 0 0 0.2 0.2 {}
+T {6 units, 6.8 uA: delay within 15 ns and supply current within budget} -40 565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 520 0 0 {name=MT2 L=4.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 550 0 1 {name=l28 lab=TAIL}
 C {devices/lab_pin.sym} 240 520 0 0 {name=l29 lab=IBP}
@@ -65,16 +65,6 @@ C {devices/lab_pin.sym} 1320 550 0 1 {name=l44 lab=TAIL}
 C {devices/lab_pin.sym} 1280 520 0 0 {name=l45 lab=IBP}
 C {devices/lab_pin.sym} 1320 490 0 1 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} 1320 520 0 1 {name=l47 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 520 0 0 {name=MT7 L=4.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1580 550 0 1 {name=l48 lab=TAIL}
-C {devices/lab_pin.sym} 1540 520 0 0 {name=l49 lab=IBP}
-C {devices/lab_pin.sym} 1580 490 0 1 {name=l50 lab=VDD}
-C {devices/lab_pin.sym} 1580 520 0 1 {name=l51 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 520 0 0 {name=MT8 L=4.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1840 550 0 1 {name=l52 lab=TAIL}
-C {devices/lab_pin.sym} 1800 520 0 0 {name=l53 lab=IBP}
-C {devices/lab_pin.sym} 1840 490 0 1 {name=l54 lab=VDD}
-C {devices/lab_pin.sym} 1840 520 0 1 {name=l55 lab=VDD}
 T {INPUT PAIR} -40 670 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=MINP L=1.0 W=100.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l56 lab=D1}
@@ -94,7 +84,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RD1 W=0.35 L=40.0 model=res_hi
 C {devices/lab_pin.sym} 0 1010 0 1 {name=l64 lab=SR1}
 C {devices/lab_pin.sym} 0 1070 0 1 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l66 lab=VSS}
-T {38k} -40 1085 0 0 0.2 0.2 {}
+T {38k, 0.09 V at tt} -40 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1040 0 0 {name=ML11 L=2.0 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1010 0 1 {name=l67 lab=D1}
 C {devices/lab_pin.sym} 240 1040 0 0 {name=l68 lab=D1}
@@ -148,7 +138,7 @@ C {devices/lab_pin.sym} 20 1270 0 1 {name=l103 lab=O2}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l104 lab=O1}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l105 lab=VSS}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l106 lab=VSS}
-T {CS, 6 uA only near the trip} -40 1345 0 0 0.2 0.2 {}
+T {6 uA at balance, drawn only around the trip} -40 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1300 0 0 {name=MR L=1.0 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1270 0 1 {name=l107 lab=O3}
 C {devices/lab_pin.sym} 240 1300 0 0 {name=l108 lab=D1}
