@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 280 750 0 1 {name=l60 lab=O1}
 C {devices/lab_pin.sym} 240 780 0 0 {name=l61 lab=INP}
 C {devices/lab_pin.sym} 280 810 0 1 {name=l62 lab=TAIL}
 C {devices/lab_pin.sym} 280 780 0 1 {name=l63 lab=VSS}
-T {offset sigma about 1.7 mV, well inside the amplitude limit} 220 825 0 0 0.2 0.2 {}
+T {offset sigma about 1.4 mV from the area, well inside the amplitude limit} 220 825 0 0 0.2 0.2 {}
 T {LOAD} -40 930 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RD1 W=0.35 L=50.0 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1010 0 1 {name=l64 lab=VDD}

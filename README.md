@@ -30,11 +30,43 @@ VDD ─┬─ nr_ladder ─ VH_R ─ nr_fol_n ─ RC ─ VH ──────�
 | TRI | out | Triangle carrier, the ramp node itself. Load up to 0.2 pF and two comparator inputs |
 | CLK, CLKB | out | Clock and its complement, rail to rail, 50 fF and one inverter each. CLK is high while TRI rises |
 
-READY is not built yet (see the open items below).
+READY (carrier valid after wake-up) is not built yet. When it is, it must be cleared by a
+power-on reset inside `nr_ctrl` as well as by PD, because a user may tie PD low and then the
+READY flip-flops would power up in an arbitrary state.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic, taken from `spec/table.md` of
+`signoff run signoff/nonaramp.toml` on this revision (2026-12-22), at the corners tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap
+low). Duty and amplitude include 30 fixed-seed mismatch samples at each corner. Nothing is
+extracted yet.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Oscillates untrimmed at typical | 225 to 275 kHz | 254.6 kHz | tt | met |
+| Oscillates inside the trim range | 150 to 400 kHz | 208.2 to 333.0 kHz | ss_cold, ff_hot | met |
+| Frequency after trim, held over supply and temperature | 242.5 to 257.5 kHz | 247.4 kHz | ss_cold | met |
+| Largest trim step | at most 1% | 0.729% | ff_hot | met |
+| Duty cycle under mismatch | 48.5 to 51.5% | 51.28% | ss_cold sample 26 | met |
+| Peak-to-peak over VDD under mismatch | 0.48 to 0.52 | 0.4919 | ff_hot sample 18 | met |
+| Departure at turnaround (schematic, at the trimmed code) | at most 3 mV | 2.05 mV | ff_hot | met on the schematic; extracted row open |
+| Period jitter from .noise (model) | at most 2 ns rms | | | open: model not built |
+| Wake-up, periods from 10 us on | within 2% | 0.61% | ss_cold | met |
+| Supply current at typical | at most 60 uA | 52.8 uA | tt | met |
+| Model frequency against transistors | within 1% | | | open: model not built |
+| Phase margin, reference loop | at least 60 deg | 77.9 deg | ff_hot | met |
+| Phase margin, VH, VL and VMID followers | at least 60 deg | 87.3, 96.4, 70.2 deg | ss_cold, ss_cold, tt | met |
+| Power-down current (stretch) | at most 100 nA | 7.4 nA | tt | met |
+| Frequency move over the supply range (stretch) | at most 1% | 0.55% | tt | met |
+
+The untrimmed frequency at 27 C and 1.8 V (trim bench, schematic) spreads from 210.5 kHz with
+ss devices and high resistors and capacitors to 333.8 kHz with ff devices and low ones, -15.8%
+to +33.5% around 250 kHz. The trim search picks codes 15, 47 and 105 for the three corners.
+The area is not reported yet, because the core is not drawn.
+
+The logic rows (READY), the model rows, the drawn and extracted core and the planted faults
+are not built yet. Each stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Running it
 

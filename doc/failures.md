@@ -21,3 +21,56 @@ schematic runs at the corner named.
   it moves k. The NMOS bypasses were widened from 24 um to 48 um.
 - **Bit 6 shunted by leakage at ff_hot.** LVT (26 nA/um) and L = 0.15 um pfet_01v8 (0.7 nA/um)
   bypass switches leaked across the largest section. They are pfet_01v8 at L = 0.18 um.
+
+## Threshold and mid-ramp followers
+
+- **Mirror ratios off by 18 to 40%.** Ratios set by width suffered narrow-width effects, and
+  fingers were still 13% off at ss_cold. Every ratio is now built from repeated identical units.
+- **Loop gain read from the closed loop.** H/(1-H) put the VH crossover at 3 MHz against a true
+  21 MHz, and the mid follower margin 7 degrees high, because the two inputs take different
+  paths. Each loop is broken at the amplifier's inverting gate.
+- **Stability bench on copies of the cells.** The port list hid the inverting gate, so the first
+  bench broke the loop on pasted copies of the netlists, which would go stale. The followers now
+  bring out FO and FB, tied together at the top level, and the bench breaks the real cells.
+- **VMID margin of 42 degrees while sinking.** The output-stage gate pole follows the output
+  current down. A 3.6 kOhm resistor in series with the decoupling capacitor adds a zero.
+- **88 mV VMID error at ff_hot.** PMOS units at L = 0.5 um differed through drain voltage between
+  the output device and its reference diode. L = 1 um.
+- **No crossover at ss_cold with 1.6 uA bias.** The threshold loops crossed at 15 to 27 MHz on
+  parasitics, with high-frequency feedthrough. A 0.2 pF capacitor at the follower node.
+- **Loop-break parts stalled a transient.** The 1 GH and 1 F parts stalled the ff_hot transient.
+  They are altered to a short and an open before the transient.
+
+## Comparators and latch
+
+- **First stage railed.** The high-gain first stage took 44 to 58 ns to leave the rail. A
+  187 kOhm resistor from O1 to D1 keeps O1 tracking the ramp.
+- **Miller load on O1.** The common-source device copied from the load gave 15 to 17 ns. It now
+  drains into a diode, mirrored and compared with a replica on D1.
+- **Comparator offset sigma 3.4 mV.** Small undegenerated LVT loads. 47 kOhm degeneration per
+  unit gives 1.1 mV, with the drop held near 0.1 V for headroom at ss_cold.
+- **VL pulled by 9 to 12 mV.** The nr_cmp_p input pair with its body on TAIL coupled channel and
+  depletion charge into VL. Body on VDD and L = 1 um, now 0.4 to 1 mV.
+- **Duplicate instance name in the latch.** ngspice stopped with "device already exists".
+- **PD bench current.** Bench bias sources kept running in PD and showed 2.3 uA. They stop
+  during PD.
+
+## Whole macro
+
+- **Ramp stepped by 37 mV at each trough.** With a make-before-break overlap of several ns, the
+  charge switch and its twin join TRI to VMID through two switches while both conduct, so VMID
+  pulls TRI toward mid-ramp by (VDD/2 - VL) t_overlap / 2 R_on. The latch now overlaps each pair
+  by 0.3 to 0.6 ns (PMOS pair) and 0.13 to 0.15 ns (NMOS pair), enough to keep a path for the
+  current source and short enough to keep the turnaround departure near 2 mV.
+- **Clock doubled on a scratch latch.** A long overlap also let the short charge back across VL
+  and fire the comparator a second time, so CLK toggled twice at one turnaround. Fixed by the
+  same short overlap.
+- **Ramp bent by 3.3 mV before each peak.** The 30 um2 input pair of nr_cmp_n switches on as TRI
+  nears VH, and its gate charge loads the ramp over about 200 ns on each side of the peak. The
+  pair is 10 um2. Its offset sigma, estimated from the pair area, is about 1.4 mV, and the
+  amplitude row under mismatch still holds at every corner.
+- **226 kHz at code 44.** The ramp sees about 5.6 pF, not 5 pF: the 5 pF MIM, its perimeter,
+  the 0.2 pF load and the comparator inputs. The R5 units were shortened by 9.5%
+  (res_high_po 4/9.32, res_generic_po 1.2/36.51), so k and the trim ratios are unchanged.
+- **58 uA supply current at typical.** Raising I_ref by 10% raised every mirrored current. The
+  comparator tails went from eight to six bias units, and the delay stays under 14 ns at ss_cold.
