@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/sch/%.spice)
 CONFIG := signoff/nonaramp.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist osc test signoff clean
+.PHONY: all netlist osc plots test clean
 
 all: netlist
 
@@ -21,6 +21,13 @@ build/sch/%.spice: xschem/%.sch
 # MAIN JOB
 osc: netlist
 	signoff sim $(CONFIG) osc --corner tt
+
+# DATASHEET PLOTS
+# doc/turnaround_tt.png is written here from a glitch run at typical.
+plots: netlist
+	signoff sim $(CONFIG) glitch --corner tt
+	python3 -m nonaramp.plots build/signoff/nonaramp.sim.glitch/spec/glitch/tt doc/turnaround_tt.png \
+	  "Schematic, tt, 1.8 V, 27 C, trimmed code, signoff sim glitch"
 
 # TESTS
 test: netlist

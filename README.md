@@ -65,6 +65,12 @@ ss devices and high resistors and capacitors to 333.8 kHz with ff devices and lo
 to +33.5% around 250 kHz. The trim search picks codes 15, 47 and 105 for the three corners.
 The area is not reported yet, because the core is not drawn.
 
+![Ramp at its turnarounds](doc/turnaround_tt.png)
+
+The ramp at typical, from the schematic (`make plots`, which runs `signoff sim` on the glitch
+bench at tt and the trimmed code). Each turnaround is a clean corner, with the charge switch and
+its twin overlapping for well under a nanosecond.
+
 The logic rows (READY), the model rows, the drawn and extracted core and the planted faults
 are not built yet. Each stands in `signoff/pending` with its reason, and CI prints that list.
 
