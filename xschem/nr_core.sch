@@ -66,6 +66,7 @@ C {devices/lab_pin.sym} 20 730 2 0 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 790 2 0 {name=l42 sig_type=std_logic lab=NPN}
 C {devices/lab_pin.sym} -20 760 0 1 {name=l43 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 20 760 2 0 {name=l44 sig_type=std_logic lab=VDD}
+T {copy of MPC, feeds the NMOS diode} 40 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 760 0 0 {name=MPNB W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 730 2 0 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 790 2 0 {name=l46 sig_type=std_logic lab=NPN}
@@ -86,6 +87,7 @@ C {devices/lab_pin.sym} 1700 730 2 0 {name=l57 sig_type=std_logic lab=NPN}
 C {devices/lab_pin.sym} 1700 790 2 0 {name=l58 sig_type=std_logic lab=NDG}
 C {devices/lab_pin.sym} 1660 760 0 1 {name=l59 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1700 760 2 0 {name=l60 sig_type=std_logic lab=VDD}
+T {cascode as MPCK} 1720 800 0 0 0.2 0.2 {}
 T {NMOS MIRROR MND MNC} -60 1000 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MNDK W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 2 0 {name=l61 sig_type=std_logic lab=NDG}
@@ -109,6 +111,7 @@ C {devices/lab_pin.sym} 1280 1070 2 0 {name=l73 sig_type=std_logic lab=NNC}
 C {devices/lab_pin.sym} 1280 1130 2 0 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1240 1100 0 1 {name=l75 sig_type=std_logic lab=NDG}
 C {devices/lab_pin.sym} 1280 1100 2 0 {name=l76 sig_type=std_logic lab=VSS}
+T {discharge mirror, matched to MND} 1300 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1100 0 0 {name=MNCB W=7 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 1070 2 0 {name=l77 sig_type=std_logic lab=NNC}
 C {devices/lab_pin.sym} 1700 1130 2 0 {name=l78 sig_type=std_logic lab=VSS}
@@ -119,6 +122,7 @@ C {devices/lab_pin.sym} 2120 1070 2 0 {name=l81 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 2120 1130 2 0 {name=l82 sig_type=std_logic lab=NNC}
 C {devices/lab_pin.sym} 2080 1100 0 1 {name=l83 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 2120 1100 2 0 {name=l84 sig_type=std_logic lab=VSS}
+T {cascode, holds MNC drain near 0.18 V} 2140 1140 0 0 0.2 0.2 {}
 T {SWITCH PAIRS} -60 1340 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1440 0 0 {name=SWP W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1410 2 0 {name=l85 sig_type=std_logic lab=XP}
@@ -137,6 +141,7 @@ C {devices/lab_pin.sym} 860 1410 2 0 {name=l93 sig_type=std_logic lab=TRI}
 C {devices/lab_pin.sym} 860 1470 2 0 {name=l94 sig_type=std_logic lab=XN}
 C {devices/lab_pin.sym} 820 1440 0 1 {name=l95 sig_type=std_logic lab=SWN_G}
 C {devices/lab_pin.sym} 860 1440 2 0 {name=l96 sig_type=std_logic lab=VSS}
+T {discharge switch, min length for low charge} 880 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1440 0 0 {name=SWND W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1410 2 0 {name=l97 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 1280 1470 2 0 {name=l98 sig_type=std_logic lab=XN}
