@@ -69,7 +69,8 @@ The area is not reported yet, because the core is not drawn.
 
 The ramp at typical, from the schematic (`make plots`, which runs `signoff sim` on the glitch
 bench at tt and the trimmed code). Each turnaround is a clean corner, with the charge switch and
-its twin overlapping for well under a nanosecond.
+its twin overlapping by 0.13 to 0.57 ns (the latch bench, `signoff sim signoff/nonaramp.toml
+latch` at the three corners, schematic; no row uses that bench, so CI does not run it).
 
 The logic rows (READY), the model rows, the drawn and extracted core and the planted faults
 are not built yet. Each stands in `signoff/pending` with its reason, and CI prints that list.
