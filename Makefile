@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/sch/%.spice)
 CONFIG := signoff/nonaramp.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist osc plots test clean
+.PHONY: all netlist osc plots crossings test clean
 
 all: netlist
 
@@ -28,6 +28,11 @@ plots: netlist
 	signoff sim $(CONFIG) glitch --corner tt
 	python3 -m nonaramp.plots build/signoff/nonaramp.sim.glitch/spec/glitch/tt doc/turnaround_tt.png \
 	  "Schematic, tt, 1.8 V, 27 C, trimmed code, signoff sim glitch"
+
+# CROSSING RUNS
+# Outside CI: each block's shortest bench at the crossings, written to doc/crossings.md.
+crossings: netlist
+	python3 -m nonaramp.crossings
 
 # TESTS
 test: netlist

@@ -97,3 +97,27 @@ def turnaround_departure(time, ramp, share=0.6):
         ideal = np.minimum(line_a, line_b) if rising[k] else np.maximum(line_a, line_b)
         departures.append(float(np.max(np.abs(ramp[window] - ideal))))
     return max(departures), departures
+
+
+def clock_periods(time, clock, level, start):
+    """Single periods between rising crossings of level that begin at or after start."""
+    edges = crossings(time, clock, level, rising=True)
+    edges = edges[edges >= start]
+    if len(edges) < 4:
+        raise MeasureError(f"only {max(len(edges) - 1, 0)} clock periods after {start:g} s")
+    return np.diff(edges)
+
+
+def step_agreement(periods, reference):
+    """How far a run's single periods and mean frequency lie from a reference run's, in percent.
+
+    Returns (largest single-period departure from the reference mean period, frequency error).
+    """
+    periods = np.asarray(periods, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if len(periods) < 3 or len(reference) < 3:
+        raise MeasureError("too few periods to compare")
+    mean_reference = reference.mean()
+    single = float(np.max(np.abs(periods / mean_reference - 1.0)) * 100.0)
+    frequency = float((mean_reference / periods.mean() - 1.0) * 100.0)
+    return single, frequency

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from nonaramp.waveform import MeasureError, crossings, load_wrdata, settle_error_pct, turnaround_departure
+from nonaramp.waveform import (MeasureError, clock_periods, crossings, load_wrdata, settle_error_pct,
+                               step_agreement, turnaround_departure)
 
 
 def triangle(period=4e-6, low=0.45, high=1.35, cycles=3, steps=(), dt=1e-9):
@@ -87,3 +88,48 @@ def test_load_wrdata_reads_pairs(tmp_path):
     time, (value,) = load_wrdata(path)
     assert time[-1] == pytest.approx(4e-9)
     assert value[2] == pytest.approx(0.2)
+
+
+def square(periods, start=1e-6, dt=1e-9, high=1.8):
+    edges = np.concatenate([[start], start + np.cumsum(periods)])
+    time = np.arange(0, edges[-1] + 1e-6, dt)
+    clock = np.zeros_like(time)
+    for begin, end in zip(edges[:-1], edges[1:]):
+        clock[(time >= begin) & (time < begin + 0.5 * (end - begin))] = high
+    return time, clock
+
+
+def test_clock_periods_from_start():
+    # rising edges at 1, 6, 10, 14, 18 and 22 us
+    time, clock = square([5e-6, 4e-6, 4e-6, 4e-6, 4e-6, 4e-6])
+    periods = clock_periods(time, clock, 0.9, start=5e-6)
+    assert len(periods) == 4
+    assert np.allclose(periods, 4e-6, rtol=1e-3)
+
+
+def test_clock_periods_need_enough_edges():
+    time, clock = square([4e-6, 4e-6])
+    with pytest.raises(MeasureError):
+        clock_periods(time, clock, 0.9, start=0.0)
+
+
+def test_step_agreement_known_answer():
+    reference = [4000e-9] * 10
+    periods = [4002e-9, 3998e-9, 4000e-9, 4000e-9]
+    single, frequency = step_agreement(periods, reference)
+    assert single == pytest.approx(0.05, rel=1e-6)
+    assert frequency == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("scale, sign", [(0.99, 1), (1.01, -1)])
+def test_step_agreement_sign_follows_frequency(scale, sign):
+    reference = [4000e-9] * 5
+    single, frequency = step_agreement([4000e-9 * scale] * 5, reference)
+    assert single == pytest.approx(1.0, rel=1e-6)
+    assert np.sign(frequency) == sign
+    assert abs(frequency) == pytest.approx(abs(1 / scale - 1) * 100, rel=1e-6)
+
+
+def test_step_agreement_needs_periods():
+    with pytest.raises(MeasureError):
+        step_agreement([4e-6], [4e-6] * 5)
