@@ -4,8 +4,10 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/sch/%.spice)
 CONFIG := signoff/nonaramp.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlist osc plots crossings test clean
+.PHONY: all netlist layout layout_png osc plots crossings test clean
 
 all: netlist
 
@@ -17,6 +19,20 @@ build/sch/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/sch -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# LAYOUT
+layout: build/layout/nr_core.gds
+
+# Magic exits 0 after a script error, so the GDS is removed first and checked after.
+build/layout/nr_core.gds: layout/nr_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nr_core.tcl </dev/null
+	@test -s $@ || { echo "no layout in $@"; exit 1; }
+
+layout_png: build/layout/nr_core.gds
+	$(PYTHON_EXE) layout/nr_core_png.py $< doc/nr_core_layout.png \
+	  "Drawn layout of nr_core, sky130A, written by make layout_png"
 
 # MAIN JOB
 osc: netlist
@@ -35,7 +51,7 @@ crossings: netlist
 	python3 -m nonaramp.crossings
 
 # TESTS
-test: netlist
+test: netlist layout
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

@@ -255,23 +255,6 @@ C {devices/lab_pin.sym} 440 2150 2 0 {name=l114 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 400 2120 0 1 {name=l115 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 440 2120 2 0 {name=l116 sig_type=std_logic lab=VSS}
 T {turns MNC off} 460 2160 0 0 0.2 0.2 {}
-T {WIRE ESTIMATE} -60 2360 0 0 0.4 0.4 {}
-C {devices/capa.sym} 0 2460 0 0 {name=CWXP m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 2430 2 0 {name=l117 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 0 2490 2 0 {name=l118 sig_type=std_logic lab=VSS}
-T {switch common node} 40 2500 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 2460 0 0 {name=CWXN m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 420 2430 2 0 {name=l119 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 420 2490 2 0 {name=l120 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 840 2460 0 0 {name=CWTRI m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 840 2430 2 0 {name=l121 sig_type=std_logic lab=TRI}
-C {devices/lab_pin.sym} 840 2490 2 0 {name=l122 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1260 2460 0 0 {name=CWNODE m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1260 2430 2 0 {name=l123 sig_type=std_logic lab=NODE}
-C {devices/lab_pin.sym} 1260 2490 2 0 {name=l124 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1680 2460 0 0 {name=CWNDG m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1680 2430 2 0 {name=l125 sig_type=std_logic lab=NDG}
-C {devices/lab_pin.sym} 1680 2490 2 0 {name=l126 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} -300 -400 0 0 {name=p0 lab=VDD}
 C {devices/iopin.sym} -300 -380 0 0 {name=p1 lab=VSS}
 C {devices/ipin.sym} -300 -360 0 0 {name=p2 lab=PD}
