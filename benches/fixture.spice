@@ -6,7 +6,7 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 
 * MACRO
-xdut vdd 0 pd t0 t1 t2 t3 t4 t5 t6 tri clk clkb nonaramp
+xdut vdd 0 pd t0 t1 t2 t3 t4 t5 t6 t7 tri clk clkb nonaramp
 
 * POWER-DOWN, THROUGH 1 KOHM WITH A 1 NS EDGE
 vpd pd_s 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake+1n} 0)
@@ -20,6 +20,7 @@ vt3 t3_s 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt4 t4_s 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vt5 t5_s 0 {vdd*(floor(code/32)-2*floor(code/64))}
 vt6 t6_s 0 {vdd*(floor(code/64)-2*floor(code/128))}
+vt7 t7_s 0 {vdd*(floor(code/128)-2*floor(code/256))}
 rt0 t0_s t0 1k
 rt1 t1_s t1 1k
 rt2 t2_s t2 1k
@@ -27,6 +28,7 @@ rt3 t3_s t3 1k
 rt4 t4_s t4 1k
 rt5 t5_s t5 1k
 rt6 t6_s t6 1k
+rt7 t7_s t7 1k
 
 * LOADS
 * TRI: 0.2 pF of routing and the two input gates of the modulator's comparators.

@@ -1,7 +1,7 @@
 * glitch: whole macro, three periods of the settled ramp at a fine step, for the slope fits
 .include $ROOT/spice/nonaramp.spice
 .include $ROOT/benches/fixture.spice
-.param code=44 t_wake=0.5u
+.param code=97 t_wake=0.5u
 
 .control
 set num_threads=1

@@ -5,8 +5,8 @@ vss vss 0 0
 * CONTROLS
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
-* default code 44 = 0101100
-.param code=44
+* nonaramp.trimmed rewrites the code for its runs at codes 0, 255 and the trimmed code.
+.param code=97
 vt0 t0_drive 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vt1 t1_drive 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt2 t2_drive 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -14,6 +14,7 @@ vt3 t3_drive 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt4 t4_drive 0 {vdd*(floor(code/16)-2*floor(code/32))}
 vt5 t5_drive 0 {vdd*(floor(code/32)-2*floor(code/64))}
 vt6 t6_drive 0 {vdd*(floor(code/64)-2*floor(code/128))}
+vt7 t7_drive 0 {vdd*(floor(code/128)-2*floor(code/256))}
 rt0 t0_drive trim0 1k
 rt1 t1_drive trim1 1k
 rt2 t2_drive trim2 1k
@@ -21,10 +22,11 @@ rt3 t3_drive trim3 1k
 rt4 t4_drive trim4 1k
 rt5 t5_drive trim5 1k
 rt6 t6_drive trim6 1k
+rt7 t7_drive trim7 1k
 
 * BLOCKS UNDER TEST
 xladder vdd vss pd vh_r vm_r vl_r nr_ladder
-xr5 vdd vss pd node trim0 trim1 trim2 trim3 trim4 trim5 trim6 nr_r5
+xr5 vdd vss pd node trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 nr_r5
 xota vdd vss pd node vm_r ota_out nr_ota
 
 * LOOP BREAK

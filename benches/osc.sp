@@ -1,12 +1,12 @@
 * osc: whole macro at the default trim code; frequency, duty, amplitude, supply current
 .include $ROOT/spice/nonaramp.spice
 .include $ROOT/benches/fixture.spice
-.param code=44 t_wake=0.5u
+.param code=97 t_wake=0.5u
 
 .control
 set num_threads=1
 save v(tri) v(clk) v(vdd) i(vsup)
-tran 2n 28u 0 2n
+tran 3n 31u 0 3n
 
 * MEASURE OVER TWO PERIODS AFTER START-UP
 let vhalf = 0.5*v(vdd)[0]

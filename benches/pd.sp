@@ -1,7 +1,7 @@
 * pd: macro held in power-down; supply current and the held output levels
 .include $ROOT/spice/nonaramp.spice
 .include $ROOT/benches/fixture.spice
-.param code=44 t_wake=1
+.param code=97 t_wake=1
 
 .control
 set num_threads=1

@@ -1,12 +1,12 @@
 * wake: PD released at 5 us; every clock period from 15 us on against the last one
 .include $ROOT/spice/nonaramp.spice
 .include $ROOT/benches/fixture.spice
-.param code=44 t_wake=5u
+.param code=97 t_wake=5u
 
 .control
 set num_threads=1
 save v(clk)
-tran 2n 80u 0 2n
+tran 3n 80u 0 3n
 wrdata clk.txt v(clk)
 .endc
 .end

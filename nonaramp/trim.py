@@ -10,14 +10,19 @@ import re
 import subprocess
 import sys
 
-TARGET_KHZ = 250.0
-DEFAULT_CODE = 44
-CODES = 128
+# The search aims 0.2% above 250 kHz. A part trimmed at 27 C loses about 0.1% at -40 C (ss) and
+# 0.3% at 85 C (ff), so the aim puts both ends of the temperature range about 250 kHz.
+CENTRE_KHZ = 250.0
+AIM_PCT = 0.2
+TARGET_KHZ = CENTRE_KHZ * (1 + AIM_PCT / 100)
+DEFAULT_CODE = 97
+CODES = 256
 SUPPLY_RANGE = (1.62, 1.98)
 MAX_RUNS = 8
 
-# R_hp(code) / R_hp(44): 0.76 at code 0 to 1.45 at code 127 in equal steps
-R_START, R_STEP = 0.76, (1.45 - 0.76) / 127
+# R_hp(code) / R_hp(97) = (134 + code) / 231, from 0.58 at code 0 to 1.68 at code 255
+BASE_UNITS = 134
+R_START, R_STEP = BASE_UNITS / (BASE_UNITS + DEFAULT_CODE), 1 / (BASE_UNITS + DEFAULT_CODE)
 
 
 class TrimError(RuntimeError):

@@ -1,22 +1,54 @@
-"""A whole-macro deck run at the code that the trim search finds for the corner's process.
+"""A deck run at the code that the trim search finds for the corner's process.
 
     python3 -m nonaramp.trimmed glitch
     python3 -m nonaramp.trimmed wake
+    python3 -m nonaramp.trimmed iref_loop
 
 The rows that these decks serve hold for a part in service, which is trimmed, so the
 default code would judge the fast and slow corners at the wrong ramp slope and bias.
+iref_loop also runs at both ends of the code range, where the NODE pole is highest and
+lowest, and prints the worst of the three.
 """
 import sys
 
 from . import post
-from .trim import Simulator, TrimError, corner_environment, search
+from .trim import CODES, Simulator, TrimError, corner_environment, search
 from .waveform import MeasureError
 
-FIGURES = {"glitch": post.glitch, "wake": post.wake}
+LOOP_FIGURES = ("pm_deg", "ugf_khz", "node_pole_over_ugf", "dc_gain_db")
+
+
+def loop_at_codes(sim, codes, vdd, temp):
+    """Loop figures of the iref_loop deck at each code; a missing figure fails."""
+    results = {}
+    for code in codes:
+        figures = sim.run("iref_loop", code, vdd, temp)
+        missing = [name for name in LOOP_FIGURES if name not in figures]
+        if missing:
+            raise TrimError(f"iref_loop at code {code} printed no {', '.join(missing)}")
+        results[code] = figures
+    return results
+
+
+def worst_loop(results):
+    """Smallest phase margin, pole ratio and gain, and highest crossover, over the codes run."""
+    return {"pm_deg": min(r["pm_deg"] for r in results.values()),
+            "node_pole_over_ugf": min(r["node_pole_over_ugf"] for r in results.values()),
+            "dc_gain_db": min(r["dc_gain_db"] for r in results.values()),
+            "ugf_khz": max(r["ugf_khz"] for r in results.values())}
+
+
+def iref_loop(sim, code, vdd, temp):
+    results = loop_at_codes(sim, (0, CODES - 1, code), vdd, temp)
+    for name, run_code in (("code0", 0), (f"code{CODES - 1}", CODES - 1), ("trimmed", code)):
+        print(f"pm_{name}_deg = {results[run_code]['pm_deg']:.3f}")
+        print(f"node_pole_over_ugf_{name} = {results[run_code]['node_pole_over_ugf']:.4f}")
+    for name, value in worst_loop(results).items():
+        print(f"{name} = {value:.4f}")
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in FIGURES:
+    if len(argv) != 2 or argv[1] not in ("glitch", "wake", "iref_loop"):
         print(__doc__, file=sys.stderr)
         return 2
     bench = argv[1]
@@ -24,9 +56,12 @@ def main(argv):
         env = corner_environment()
         sim = Simulator(env["root"], env["header"], env["netlist"], env["folder"])
         code, _, _ = search(sim)
-        sim.run(bench, code, env["vdd"], env["temp"])
         print(f"code = {code}")
-        FIGURES[bench](env["folder"])
+        if bench == "iref_loop":
+            iref_loop(sim, code, env["vdd"], env["temp"])
+        else:
+            sim.run(bench, code, env["vdd"], env["temp"])
+            {"glitch": post.glitch, "wake": post.wake}[bench](env["folder"])
     except (TrimError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 * Nonaramp top level: current-mode relaxation oscillator, 250 kHz triangle and clock
-.subckt nonaramp VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRI CLK CLKB
+.subckt nonaramp VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRI CLK CLKB
 
 * THRESHOLDS
 xladder VDD VSS PD VH_R VM_R VL_R nr_ladder
@@ -10,7 +10,7 @@ xfolm VDD VSS PD VM_R VMID IB_FOLMID FOM FOM nr_fol_mid
 
 * REFERENCE CURRENT
 xota VDD VSS PD NODE VM_R VGP nr_ota
-xr5 VDD VSS PD NODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 nr_r5
+xr5 VDD VSS PD NODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 nr_r5
 xbias VDD VSS PD VGP VCP VCN IB_FOLN IB_FOLP IB_FOLMID IB_CMPN IB_CMPP nr_bias
 
 * RAMP AND TURNAROUND

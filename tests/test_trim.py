@@ -3,25 +3,42 @@ import math
 import pytest
 
 from nonaramp import trim
-from nonaramp.trim import TrimError, find_code, parse_figures, relative_resistance, spread_pct
+from nonaramp.trim import (CODES, DEFAULT_CODE, TARGET_KHZ, TrimError, find_code, parse_figures, predict_code,
+                           relative_resistance, spread_pct)
 
 
 def plant(untrimmed_khz, offset=0.0):
     """Frequency against code for a part that runs at untrimmed_khz at the default code."""
-    scale = untrimmed_khz * relative_resistance(44)
+    scale = untrimmed_khz * relative_resistance(DEFAULT_CODE)
     return lambda code: scale / (relative_resistance(code) + offset)
 
 
-def nearest(measure, target=250.0):
-    return min(range(128), key=lambda c: abs(measure(c) - target))
+def nearest(measure, target=TARGET_KHZ):
+    return min(range(CODES), key=lambda c: abs(measure(c) - target))
 
 
-@pytest.mark.parametrize("untrimmed", [190.0, 245.0, 250.0, 262.0, 330.0])
+def test_code_range_and_step():
+    assert CODES == 256 and DEFAULT_CODE == 97
+    assert TARGET_KHZ == pytest.approx(250.5)
+    assert relative_resistance(DEFAULT_CODE) == pytest.approx(1.0)
+    assert relative_resistance(0) == pytest.approx(134 / 231)
+    assert relative_resistance(255) == pytest.approx(389 / 231)
+    steps = [relative_resistance(c + 1) - relative_resistance(c) for c in range(255)]
+    assert min(steps) == pytest.approx(max(steps)) == pytest.approx(1 / 231)
+    assert 100 * steps[0] / relative_resistance(0) < 0.75
+
+
+@pytest.mark.parametrize("freq, code", [(250.0, 97), (260.0, 106), (240.0, 88), (500.0, 255), (100.0, 0)])
+def test_predicted_code_moves_the_right_way(freq, code):
+    assert predict_code(DEFAULT_CODE, freq, 250.0) == code
+
+
+@pytest.mark.parametrize("untrimmed", [150.0, 190.0, 245.0, 250.0, 262.0, 330.0, 400.0])
 def test_search_finds_nearest_code(untrimmed):
     measure = plant(untrimmed)
     code, freq, runs = find_code(measure)
     assert code == nearest(measure)
-    assert abs(freq - 250.0) < 0.5 * 0.0072 * 250 + 1e-9
+    assert abs(freq - TARGET_KHZ) < 0.5 * 0.0075 * TARGET_KHZ + 1e-9
     assert len(runs) <= 5
 
 
@@ -33,9 +50,9 @@ def test_search_survives_a_wrong_model():
 
 @pytest.mark.parametrize("low_side_closer", [True, False])
 def test_bracket_picks_closer_side_in_either_order(low_side_closer):
-    table = {c: 260.0 - c for c in range(128)}
+    table = {c: 260.0 - c for c in range(CODES)}
     table[9], table[10] = (250.4, 248.0) if low_side_closer else (252.0, 249.7)
-    code, _, _ = find_code(table.__getitem__, start=9)
+    code, _, _ = find_code(table.__getitem__, target=250.0, start=9)
     assert code == (9 if low_side_closer else 10)
 
 
@@ -43,7 +60,7 @@ def test_target_outside_range_ends_at_a_rail():
     code, _, _ = find_code(plant(120.0))
     assert code == 0
     code, _, _ = find_code(plant(600.0))
-    assert code == 127
+    assert code == CODES - 1
 
 
 def test_missing_frequency_fails():
@@ -90,3 +107,42 @@ def test_trimmed_run_refuses_missing_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert trimmed.main(["trimmed", "glitch"]) == 1
     assert trimmed.main(["trimmed", "nothing"]) == 2
+
+
+def loop_figures(pm, ratio, gain=90.0, ugf=200.0):
+    return {"pm_deg": pm, "node_pole_over_ugf": ratio, "dc_gain_db": gain, "ugf_khz": ugf}
+
+
+@pytest.mark.parametrize("order", [(0, 255, 120), (120, 255, 0), (255, 0, 120)])
+def test_worst_loop_takes_each_worst_in_any_order(order):
+    from nonaramp.trimmed import worst_loop
+    table = {0: loop_figures(85.0, 40.0, 88.0, 180.0), 255: loop_figures(72.0, 3.5, 91.0, 230.0),
+             120: loop_figures(80.0, 9.0, 85.0, 210.0)}
+    worst = worst_loop({code: table[code] for code in order})
+    assert worst == {"pm_deg": 72.0, "node_pole_over_ugf": 3.5, "dc_gain_db": 85.0, "ugf_khz": 230.0}
+
+
+def test_failed_margin_is_kept_as_the_worst():
+    from nonaramp.trimmed import worst_loop
+    assert worst_loop({0: loop_figures(-999.0, -1.0), 255: loop_figures(70.0, 4.0)})["pm_deg"] == -999.0
+
+
+def test_loop_run_without_a_figure_fails():
+    from nonaramp.trimmed import loop_at_codes
+
+    class Deck:
+        def run(self, bench, code, vdd, temp):
+            figures = loop_figures(70.0, 4.0)
+            if code == 255:
+                del figures["node_pole_over_ugf"]
+            return figures
+
+    assert set(loop_at_codes(Deck(), (0, 97), 1.8, 27)) == {0, 97}
+    with pytest.raises(TrimError):
+        loop_at_codes(Deck(), (0, 255, 97), 1.8, 27)
+
+
+def test_trimmed_iref_loop_refuses_missing_environment(monkeypatch):
+    from nonaramp import trimmed
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert trimmed.main(["trimmed", "iref_loop"]) == 1

@@ -61,15 +61,15 @@ C {devices/lab_pin.sym} 620 0 0 0 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l43 lab=y}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l44 lab=s2}
 T {LVT pair 8/4, 1 uA a side, tails 0.18 V above VDS,sat at ss_cold} 300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 430 100 0 0 {name=RS1 W=0.35 L=125 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 430 100 0 0 {name=RS1 W=0.35 L=350 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 430 70 0 0 {name=l45 lab=s1}
 C {devices/lab_pin.sym} 430 130 0 0 {name=l46 lab=smid}
 C {devices/lab_pin.sym} 410 100 0 0 {name=l47 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 490 100 0 0 {name=RS2 W=0.35 L=125 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 490 100 0 0 {name=RS2 W=0.35 L=350 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 490 70 0 0 {name=l48 lab=smid}
 C {devices/lab_pin.sym} 490 130 0 0 {name=l49 lab=s2}
 C {devices/lab_pin.sym} 470 100 0 0 {name=l50 lab=VSS}
-T {2 x 125k between the sources carries no DC. gm falls to 5.7 uS, so Cc stays at 6.7 pF and slew near 0.3 V/us} 300 150 0 0 0.2 0.2 {}
+T {2 x 350k between the sources carries no DC. It halves gm, which holds the loop crossover under a third of the NODE pole at code 255. More would slow start-up, because the slew is then 2 dV/(R Cc) with dV = VM_R - NODE} 300 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MT1 L=8 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l51 lab=nb}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l52 lab=VSS}

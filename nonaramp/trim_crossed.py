@@ -1,0 +1,71 @@
+"""Trim search and held-trim runs, as the trim bench, with the two resistor films crossed.
+
+    python3 -m nonaramp.trim_crossed [--films slow|fast] [--sigmas N|full]
+
+By default the films cross at three sigma of the kit's process statistics, in the direction
+that widens the corner's spread. That is slow films (high_po sheet and head high, generic_po
+low) with ss and tt devices, and fast films with ff devices. --sigmas full takes the kit's own
+corner values of each film instead. Devices and the MIM stay at the corner's own values.
+Run by signoff as a command bench.
+"""
+import argparse
+import os
+import sys
+
+from .films import FilmError, crossed_header
+from .trim import DEFAULT_CODE, SUPPLY_RANGE, Simulator, TrimError, corner_environment, search, spread_pct
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m nonaramp.trim_crossed")
+    parser.add_argument("--films", choices=("slow", "fast"), help="default: fast with ff devices, else slow")
+    parser.add_argument("--sigmas", default="3", help="a number of process sigmas, or full for the kit's corner values")
+    args = parser.parse_args(argv)
+    if args.sigmas != "full":
+        try:
+            args.sigmas = float(args.sigmas)
+        except ValueError:
+            parser.error(f"--sigmas {args.sigmas} is neither a number nor full")
+    return args
+
+
+def main(argv=None):
+    args = arguments(sys.argv[1:] if argv is None else argv)
+    try:
+        env = corner_environment()
+        process = os.environ["SIGNOFF_PROCESS"]
+    except (TrimError, KeyError) as error:
+        print(f"error: signoff environment incomplete: {error}", file=sys.stderr)
+        return 2
+
+    slow = args.films == "slow" if args.films else process != "ff"
+    try:
+        header, factors = crossed_header(env["header"], env["folder"], slow=slow, sigmas=args.sigmas)
+    except (FilmError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, factor in factors.items():
+        print(f"# {name} x {factor:.4f}")
+
+    sim = Simulator(env["root"], header, env["netlist"], env["folder"])
+    vdd, temp = env["vdd"], env["temp"]
+    try:
+        code, reached, runs = search(sim)
+        at_corner = sim.frequency(code, vdd, temp)
+        supply = [at_corner] + [sim.frequency(code, v, temp) for v in SUPPLY_RANGE if v != vdd]
+    except TrimError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"films_slow = {int(slow)}")
+    print(f"code = {code}")
+    print(f"untrimmed_khz = {runs[DEFAULT_CODE]:.3f}")
+    print(f"search_khz = {reached:.3f}")
+    for freq in supply:
+        print(f"freq_khz = {freq:.3f}")
+    print(f"supply_shift_pct = {spread_pct(supply, at_corner):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

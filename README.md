@@ -26,7 +26,7 @@ VDD ─┬─ nr_ladder ─ VH_R ─ nr_fol_n ─ RC ─ VH ──────�
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, shared with the bridge |
 | PD | in | Power-down, active high. Stops the ramp, holds TRI at VSS, CLK low and CLKB high |
-| TRIM0 to TRIM6 | in | Frequency trim code, static, TRIM6 the MSB. The default code 44 gives about 250 kHz at typical |
+| TRIM0 to TRIM7 | in | Frequency trim code, static, TRIM7 the MSB. The default code 97 gives about 250 kHz at typical |
 | TRI | out | Triangle carrier, the ramp node itself. Load up to 0.2 pF and two comparator inputs |
 | CLK, CLKB | out | Clock and its complement, rail to rail, 50 fF and one inverter each. CLK is high while TRI rises |
 
