@@ -47,13 +47,21 @@ plots: netlist
 
 # CROSSING RUNS
 # Outside CI: each block's shortest bench at the crossings, written to doc/crossings.md.
-crossings: netlist
+crossings: netlist layout
 	python3 -m nonaramp.crossings
 
 # TESTS
+# The configurations run side by side so that one's long trim searches fill the cores
+# that the other leaves idle. Each log is printed whole once both have ended.
 test: netlist layout
 	python3 -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@
 .control
 set num_threads=1
 save v(tri) v(clk) v(vdd) i(vsup)
-tran 3n 31u 0 3n
+tran 2n 31u 0 2n
 
 * MEASURE OVER TWO PERIODS AFTER START-UP
 let vhalf = 0.5*v(vdd)[0]

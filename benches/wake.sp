@@ -6,7 +6,7 @@
 .control
 set num_threads=1
 save v(clk)
-tran 3n 80u 0 3n
+tran 2n 80u 0 2n
 wrdata clk.txt v(clk)
 .endc
 .end

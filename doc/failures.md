@@ -1,7 +1,7 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix. Figures are from
-schematic runs at the corner named.
+runs at the corner named, on the schematic unless an entry says the core was extracted.
 
 ## Reference current loop
 
@@ -21,6 +21,23 @@ schematic runs at the corner named.
   it moves k. The NMOS bypasses were widened from 24 um to 48 um.
 - **Bit 6 shunted by leakage at ff_hot.** LVT (26 nA/um) and L = 0.15 um pfet_01v8 (0.7 nA/um)
   bypass switches leaked across the largest section. They are pfet_01v8 at L = 0.18 um.
+- **NODE pole under the crossover at code 255 (eight-bit R5).** With W = 2 um high_po and
+  1.2 um generic_po units and the first OTA, the pole sat at 0.75 to 1.0 times the loop
+  crossover at code 255 and the margin fell to 46 to 52 degrees. Narrower units alone could not
+  reach three times the crossover, because the kit's 2.08 um head allowance and R_gp's poly
+  capacitance dominate (W = 1 um and 0.4 um reached only 1.9 MHz at ss_cold). The units are now
+  1.41/2.56 (high_po) and 0.5/19.12 (generic_po), and the OTA input degeneration went from
+  about 125 kOhm to about 350 kOhm a side, which halves gm1.
+- **Start-up lost with heavy degeneration.** At 560 kOhm a side VGP slewed at only 0.05 V/us,
+  because the slew is 2 dV/(R Cc) once NODE rests at 0.31 VDD. The first clock edge came near
+  17 us and a crossed-film search at tt found no frequency at code 97. 350 kOhm keeps the first
+  edge near 10 us at ss_cold with slow films.
+- **0.748% step at the 3 to 4 carry at ff_hot.** The 48 um NMOS bypasses counted through k/(k-1).
+  They are 72 um, and the largest step is 0.743% at code 0 (ss_cold).
+- **Bit decode in the switch check.** `floor(code/128 + 0.01)` read bit 7 as set at code 127 in
+  the trimstep deck. Bits are decoded as `floor((code + 0.5)/2^n)`.
+- **Bussed net names in ngspice.** `v(xr5.hs[8])` is read as an index and gives an empty vector.
+  Such names are quoted, `v("xr5.hs[8]")`.
 
 ## Threshold and mid-ramp followers
 
@@ -57,6 +74,20 @@ schematic runs at the corner named.
 
 ## Whole macro
 
+- **Frequency biased by the time step.** At a 20 ns maximum step single periods scattered from
+  3907 to 3943 ns at tt and the clock read 254.6 kHz, against 251.7 kHz at a 1 ns step. The
+  comparator and latch edges fall between time points. At tt a 2 ns and a 3 ns step both held
+  single periods within 0.02% of the 1 ns reference and 5 ns did not (0.3%), but at ff_hot, where
+  the edges are fastest, 3 ns left single periods 0.08% off (the stepcheck bench of the crossing runs, run once at 3 ns). The
+  benches that time edges run at 2 ns (osc, trim, wake) or 1 ns (glitch).
+- **Duty margin at ss_cold.** With 160 um2 PMOS and 70 um2 NMOS mirror devices, 30 samples gave
+  a worst duty of 51.28% and a sigma of 0.51 points at ss_cold. Each mirror device now has twice
+  the units (eight 10/4 PMOS, four 7/5 NMOS), and the sigma is 0.30 points at ss_cold. Scaling
+  each unit instead (14/5.6 and 10/7, same area) gave 0.36 points and four times the run time.
+- **osc window too short below 167 kHz.** Three clock periods must fit between 10 us and the end
+  of the run, and at 28 us a part under about 167 kHz (the slow films at the kit's full corner
+  values, 156.5 kHz untrimmed) gave no frequency. The run is 31 us, enough for 150 kHz.
+
 - **Ramp stepped by 37 mV at each trough.** With a make-before-break overlap of several ns, the
   charge switch and its twin join TRI to VMID through two switches while both conduct, so VMID
   pulls TRI toward mid-ramp by (VDD/2 - VL) t_overlap / 2 R_on. The latch now overlaps each pair
@@ -74,3 +105,25 @@ schematic runs at the corner named.
   (res_high_po 4/9.32, res_generic_po 1.2/36.51), so k and the trim ratios are unchanged.
 - **58 uA supply current at typical.** Raising I_ref by 10% raised every mirrored current. The
   comparator tails went from eight to six bias units, and the delay stays under 14 ns at ss_cold.
+
+## Drawn core
+
+- **Generator calls failed at the first device.** A script procedure named `snap` replaced
+  Magic's own command of that name, which the kit's device generators call. It is named `grid`.
+- **Guard-ring corners.** Contacts on all four sides of the kit's guard ring gave 64 mcon.2
+  errors and met1.1 slivers at the corners. The side contacts stop 0.4 um short of each corner
+  and a closed metal 1 ring is painted on the centre line.
+- **Well spacing.** The two PMOS rings' wells were 1.07 um apart against 1.27 um (nwell.2a). One
+  n-well bridge joins them.
+- **MIM spacing.** The TRI via drop sat within 1.34 um of the capacitor (capm.11), and KLayout
+  flagged the VSS via landing under the bottom plate (capm.2b_a) where Magic passed it. The
+  capacitor moved 0.6 um east and the landing's metal 3 is merged into the bottom plates.
+- **Metal rules.** Ring corner metal 1 too close to the VSS rail (met1.2), a notch where an L of
+  metal 3 ended on its centre line (met3.1), and a via stack's metal 3 pad under minimum area
+  (met3.6). Rails are 1.0 um wide, wires extend by half a width at bends, and the stack adds a
+  0.5 um pad.
+- **Stale GDS after a script error.** Magic exits 0 when its script stops, so make kept an old
+  GDS. The layout target deletes the GDS first and checks that a new one was written.
+- **TRI carries about 210 fF of metal 4 to metal 3 inside the capacitor as extracted.** The top
+  plate shields this in silicon. It lowers the extracted frequency at a given code by about 4%,
+  which the trim absorbs, and it makes the extracted turnaround about 4% optimistic.
