@@ -2,7 +2,7 @@
 supply, temperature and passives that the specification's ranges allow, the films crossed at
 the kit's full corner values, and the time-step check of the benches that time edges.
 
-    python3 -m nonaramp.crossings [-j CORES]
+    python3 -m nonaramp.crossings [-j CORES] [--report-only]
 
 Writes build/crossings/ (configuration and runs) and doc/crossings.md.
 """
@@ -12,6 +12,7 @@ import datetime
 import os
 import subprocess
 import sys
+import tomllib
 
 BUILD = "build/crossings"
 CONFIG = os.path.join(BUILD, "crossings.toml")
@@ -44,6 +45,7 @@ FILMS = [
 FILM_COMMAND = "python3 -m nonaramp.trim_crossed --films {films} --sigmas full"
 
 STEP_CORNERS = ["tt", "ss_cold", "ff_hot"]
+LIMITS = "signoff/nonaramp.limits.toml"
 
 
 def corner_block(name, process, vdd, temp, res, cap):
@@ -75,6 +77,9 @@ def configuration():
          "single periods at the bench step against a 1 ns-step reference"),
         ("step_freq", "stepcheck.freq_dev_pct", -0.1, 0.1, "%",
          "frequency at the bench step against a 1 ns-step reference"),
+        ("duty_nominal", "osc.duty_pct", 48.5, 51.5, "%", "clock duty cycle, untrimmed, nominal run"),
+        ("amplitude_nominal", "osc.pp_ratio", 0.48, 0.52, "VDD",
+         "triangle peak-to-peak over VDD, untrimmed, nominal run"),
         ("trim_code", "trim.code", 0, 255, "", "code found at 27 C and 1.8 V"),
         ("cmp_delay_vh", "cmp_delay.tdh_ns", None, 15, "ns", "VH comparator delay at the ramp slope"),
         ("cmp_delay_vl", "cmp_delay.tdl_ns", None, 15, "ns", "VL comparator delay at the ramp slope"),
@@ -111,7 +116,24 @@ def simulate(label, corner, benches, cores):
     os.makedirs(out, exist_ok=True)
     with open(os.path.join(out, "sim.log"), "w") as handle:
         handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
+    with open(os.path.join(out, "exit"), "w") as handle:
+        handle.write(f"{result.returncode}\n")
     return label, result.returncode
+
+
+def recorded_exit(label):
+    try:
+        with open(os.path.join(BUILD, label, "exit")) as handle:
+            return int(handle.read())
+    except (OSError, ValueError):
+        return None
+
+
+def typical_only_rows():
+    """The 'about' text of every locked row that the specification states at typical alone."""
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    return {row["about"] for row in limits.get("spec", []) if row.get("corners") == ["tt"]}
 
 
 def read_table(label):
@@ -120,6 +142,14 @@ def read_table(label):
         return None
     with open(path) as handle:
         return [line for line in handle.read().splitlines() if line.startswith("|")]
+
+
+def mark_typical(row, typical):
+    """A row that binds at typical alone is printed with its figure but not counted as a miss."""
+    cells = row.split("|")
+    if len(cells) > 2 and cells[1].strip() in typical:
+        cells[-2] = " binds at typical only, not judged here "
+    return "|".join(cells)
 
 
 def report(results, started, finished):
@@ -137,11 +167,15 @@ def report(results, started, finished):
         "This file is written by `make crossings` (nonaramp/crossings.py) and is committed with its",
         "generator. Every figure below comes from `signoff sim` on build/crossings/crossings.toml, which",
         "adds the crossing corners, benches and rows to the project's models configuration, so the",
-        "locked rows are judged at each crossing as they are at the locked corners. Each row's status",
-        "says whether the core was simulated from its schematic or its extracted layout. Rows marked",
-        "stretch belong to these runs only and gate nothing. Mismatch is left out (one nominal run).",
+        "locked rows are judged at each crossing as they are at the locked corners. The core is",
+        "simulated from its extracted layout and every other block from its schematic, a mix that",
+        "signoff prints as 'on the schematic'. Rows marked stretch belong to these runs only and gate",
+        "nothing. Mismatch is left out (one nominal run), so duty and amplitude appear as nominal rows.",
+        "Rows that the specification states at typical alone (the untrimmed frequency near 250 kHz,",
+        "supply current) are printed at each crossing with their figure and are not judged there.",
         "",
-        f"Run from {started:%Y-%m-%d %H:%M} to {finished:%H:%M} UTC.",
+        f"Run from {started:%Y-%m-%d %H:%M} to {finished:%H:%M} UTC." if started else
+        "Report rewritten from the runs recorded in build/crossings.",
         "",
         "## Summary",
         "",
@@ -149,13 +183,21 @@ def report(results, started, finished):
         "|---|---|---|---|",
     ]
     details = []
+    typical = typical_only_rows()
     for label, code in results:
-        table = read_table(label)
-        if code != 0 or table is None:
+        raw = table = read_table(label)
+        if table:
+            table = table[:2] + [mark_typical(row, typical) for row in table[2:]]
+        if table is None:
             outcome = f"did not complete (exit {code}); see build/crossings/{label}/sim.log"
         else:
-            misses = [row for row in table[2:] if "missed" in row]
-            outcome = "every row met" if not misses else f"{len(misses)} row(s) missed"
+            misses = [row.split("|")[1].strip() for row in table[2:] if "missed" in row]
+            outcome = "every row met" if not misses else "missed: " + "; ".join(misses)
+            if code != 0 and not misses:
+                typical_misses = [row for row in raw[2:] if "missed" in row]
+                reason = ("a row that binds at typical only missed here" if typical_misses
+                          else f"see build/crossings/{label}/sim.log")
+                outcome += f" (signoff sim exited {code}: {reason})"
         lines.append(f"| {label} | {conditions[label]} | {purpose[label]} | {outcome} |")
         details += ["", f"## {label}", "", f"{conditions[label]}.", ""]
         details += table if table else ["No table was written: the run failed."]
@@ -167,7 +209,12 @@ def report(results, started, finished):
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("-j", type=int, default=os.cpu_count() or 2, help="cores in all")
+    parser.add_argument("--report-only", action="store_true", help="rewrite the report from the recorded runs")
     args = parser.parse_args(argv[1:])
+    if args.report_only:
+        results = [(label, recorded_exit(label)) for label, _, _ in jobs()]
+        report(results, None, None)
+        return 0 if all(read_table(label) is not None for label, _ in results) else 1
     os.makedirs(BUILD, exist_ok=True)
     with open(CONFIG, "w") as handle:
         handle.write(configuration())
@@ -184,9 +231,9 @@ def main(argv):
         done = {future.result()[0]: future.result()[1] for future in futures}
     finished = datetime.datetime.now(datetime.timezone.utc)
     report([(label, done[label]) for label, _, _ in work], started, finished)
-    failed = [label for label, code in done.items() if code not in (0,)]
-    print(f"crossings: {len(work)} runs, {len(failed)} did not complete; written to {REPORT}")
-    return 1 if failed else 0
+    unread = [label for label, _, _ in work if read_table(label) is None]
+    print(f"crossings: {len(work)} runs, {len(unread)} without a table; written to {REPORT}")
+    return 1 if unread else 0
 
 
 if __name__ == "__main__":

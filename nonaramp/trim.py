@@ -156,6 +156,23 @@ def search(sim):
     return find_code(lambda c: sim.frequency(c, 1.8, 27))
 
 
+def trim_and_hold(sim, vdd, temp):
+    """The search at 27 C and 1.8 V, then that code at the corner and at both supply ends."""
+    code, reached, runs = search(sim)
+    at_corner = sim.frequency(code, vdd, temp)
+    supply = [at_corner] + [sim.frequency(code, v, temp) for v in SUPPLY_RANGE if v != vdd]
+    return code, runs[DEFAULT_CODE], reached, supply
+
+
+def print_trim(code, untrimmed, reached, supply):
+    print(f"code = {code}")
+    print(f"untrimmed_khz = {untrimmed:.3f}")
+    print(f"search_khz = {reached:.3f}")
+    for freq in supply:
+        print(f"freq_khz = {freq:.3f}")
+    print(f"supply_shift_pct = {spread_pct(supply, supply[0]):.3f}")
+
+
 def main():
     try:
         env = corner_environment()
@@ -164,21 +181,11 @@ def main():
         return 2
 
     sim = Simulator(env["root"], env["header"], env["netlist"], env["folder"])
-    vdd, temp = env["vdd"], env["temp"]
     try:
-        code, trimmed, runs = search(sim)
-        at_corner = sim.frequency(code, vdd, temp)
-        supply = [at_corner] + [sim.frequency(code, v, temp) for v in SUPPLY_RANGE if v != vdd]
+        print_trim(*trim_and_hold(sim, env["vdd"], env["temp"]))
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-
-    print(f"code = {code}")
-    print(f"untrimmed_khz = {runs[DEFAULT_CODE]:.3f}")
-    print(f"search_khz = {trimmed:.3f}")
-    for freq in supply:
-        print(f"freq_khz = {freq:.3f}")
-    print(f"supply_shift_pct = {spread_pct(supply, at_corner):.3f}")
     return 0
 
 

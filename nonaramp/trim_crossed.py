@@ -13,7 +13,7 @@ import os
 import sys
 
 from .films import FilmError, crossed_header
-from .trim import DEFAULT_CODE, SUPPLY_RANGE, Simulator, TrimError, corner_environment, search, spread_pct
+from .trim import Simulator, TrimError, corner_environment, print_trim, trim_and_hold
 
 
 def arguments(argv):
@@ -48,22 +48,13 @@ def main(argv=None):
         print(f"# {name} x {factor:.4f}")
 
     sim = Simulator(env["root"], header, env["netlist"], env["folder"])
-    vdd, temp = env["vdd"], env["temp"]
     try:
-        code, reached, runs = search(sim)
-        at_corner = sim.frequency(code, vdd, temp)
-        supply = [at_corner] + [sim.frequency(code, v, temp) for v in SUPPLY_RANGE if v != vdd]
+        figures = trim_and_hold(sim, env["vdd"], env["temp"])
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-
     print(f"films_slow = {int(slow)}")
-    print(f"code = {code}")
-    print(f"untrimmed_khz = {runs[DEFAULT_CODE]:.3f}")
-    print(f"search_khz = {reached:.3f}")
-    for freq in supply:
-        print(f"freq_khz = {freq:.3f}")
-    print(f"supply_shift_pct = {spread_pct(supply, at_corner):.3f}")
+    print_trim(*figures)
     return 0
 
 
