@@ -10,43 +10,83 @@ C {devices/lab_pin.sym} 20 50 2 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 110 2 0 {name=l2 sig_type=std_logic lab=IB_FOLN}
 C {devices/lab_pin.sym} -20 80 0 1 {name=l3 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 20 80 2 0 {name=l4 sig_type=std_logic lab=VDD}
-T {two MP0 units, I_ref/2} 40 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 230 0 0 {name=MFNC W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 200 2 0 {name=lMFNC_1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 260 2 0 {name=lMFNC_2 sig_type=std_logic lab=IB_FOLN}
+C {devices/lab_pin.sym} -20 230 0 1 {name=lMFNC_3 sig_type=std_logic lab=VGP}
+C {devices/lab_pin.sym} 20 230 2 0 {name=lMFNC_4 sig_type=std_logic lab=VDD}
+T {four units, I_ref/2 (MP0 has eight)} 40 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 80 0 0 {name=MFNB W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 50 2 0 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 110 2 0 {name=l6 sig_type=std_logic lab=IB_FOLN}
 C {devices/lab_pin.sym} 400 80 0 1 {name=l7 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 440 80 2 0 {name=l8 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 420 230 0 0 {name=MFND W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 200 2 0 {name=lMFND_1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 440 260 2 0 {name=lMFND_2 sig_type=std_logic lab=IB_FOLN}
+C {devices/lab_pin.sym} 400 230 0 1 {name=lMFND_3 sig_type=std_logic lab=VGP}
+C {devices/lab_pin.sym} 440 230 2 0 {name=lMFND_4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 840 80 0 0 {name=MCNA W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 50 2 0 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 110 2 0 {name=l10 sig_type=std_logic lab=IB_CMPN}
 C {devices/lab_pin.sym} 820 80 0 1 {name=l11 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 860 80 2 0 {name=l12 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 840 230 0 0 {name=MCNC W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 200 2 0 {name=lMCNC_1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 860 260 2 0 {name=lMCNC_2 sig_type=std_logic lab=IB_CMPN}
+C {devices/lab_pin.sym} 820 230 0 1 {name=lMCNC_3 sig_type=std_logic lab=VGP}
+C {devices/lab_pin.sym} 860 230 2 0 {name=lMCNC_4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 80 0 0 {name=MCNB W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 50 2 0 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1280 110 2 0 {name=l14 sig_type=std_logic lab=IB_CMPN}
 C {devices/lab_pin.sym} 1240 80 0 1 {name=l15 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 1280 80 2 0 {name=l16 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 230 0 0 {name=MCND W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 200 2 0 {name=lMCND_1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1280 260 2 0 {name=lMCND_2 sig_type=std_logic lab=IB_CMPN}
+C {devices/lab_pin.sym} 1240 230 0 1 {name=lMCND_3 sig_type=std_logic lab=VGP}
+C {devices/lab_pin.sym} 1280 230 2 0 {name=lMCND_4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 80 0 0 {name=MFMA W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 50 2 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1700 110 2 0 {name=l18 sig_type=std_logic lab=IB_FOLMID}
 C {devices/lab_pin.sym} 1660 80 0 1 {name=l19 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 1700 80 2 0 {name=l20 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 230 0 0 {name=MFMC W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 200 2 0 {name=lMFMC_1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1700 260 2 0 {name=lMFMC_2 sig_type=std_logic lab=IB_FOLMID}
+C {devices/lab_pin.sym} 1660 230 0 1 {name=lMFMC_3 sig_type=std_logic lab=VGP}
+C {devices/lab_pin.sym} 1700 230 2 0 {name=lMFMC_4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 80 0 0 {name=MFMB W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 50 2 0 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2120 110 2 0 {name=l22 sig_type=std_logic lab=IB_FOLMID}
 C {devices/lab_pin.sym} 2080 80 0 1 {name=l23 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 2120 80 2 0 {name=l24 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 230 0 0 {name=MFMD W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 200 2 0 {name=lMFMD_1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 260 2 0 {name=lMFMD_2 sig_type=std_logic lab=IB_FOLMID}
+C {devices/lab_pin.sym} 2080 230 0 1 {name=lMFMD_3 sig_type=std_logic lab=VGP}
+C {devices/lab_pin.sym} 2120 230 2 0 {name=lMFMD_4 sig_type=std_logic lab=VDD}
 T {SUNK LINES} -60 320 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=MNBA W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 390 2 0 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 450 2 0 {name=l26 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} -20 420 0 1 {name=l27 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 20 420 2 0 {name=l28 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 570 0 0 {name=MNBC W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 540 2 0 {name=lMNBC_1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 600 2 0 {name=lMNBC_2 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} -20 570 0 1 {name=lMNBC_3 sig_type=std_logic lab=VGP}
+C {devices/lab_pin.sym} 20 570 2 0 {name=lMNBC_4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 420 420 0 0 {name=MNBB W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 390 2 0 {name=l29 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 450 2 0 {name=l30 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 400 420 0 1 {name=l31 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 440 420 2 0 {name=l32 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 420 570 0 0 {name=MNBE W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 540 2 0 {name=lMNBE_1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 440 600 2 0 {name=lMNBE_2 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 400 570 0 1 {name=lMNBE_3 sig_type=std_logic lab=VGP}
+C {devices/lab_pin.sym} 440 570 2 0 {name=lMNBE_4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 840 420 0 0 {name=MNBD W=7 L=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 390 2 0 {name=l33 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 860 450 2 0 {name=l34 sig_type=std_logic lab=VSS}
@@ -80,7 +120,12 @@ C {devices/lab_pin.sym} 860 730 2 0 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 790 2 0 {name=l54 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 820 760 0 1 {name=l55 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 860 760 2 0 {name=l56 sig_type=std_logic lab=VDD}
-T {one unit, I_ref/4} 880 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 910 0 0 {name=MCNT W=10 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 880 2 0 {name=lMCNT_1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 860 940 2 0 {name=lMCNT_2 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 820 910 0 1 {name=lMCNT_3 sig_type=std_logic lab=VGP}
+C {devices/lab_pin.sym} 860 910 2 0 {name=lMCNT_4 sig_type=std_logic lab=VDD}
+T {two units, I_ref/4} 880 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 760 0 0 {name=MCND W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 730 2 0 {name=l57 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1280 790 2 0 {name=l58 sig_type=std_logic lab=VSS}

@@ -84,6 +84,11 @@ runs at the corner named, on the schematic unless an entry says the core was ext
   a worst duty of 51.28% and a sigma of 0.51 points at ss_cold. Each mirror device now has twice
   the units (eight 10/4 PMOS, four 7/5 NMOS), and the sigma is 0.30 points at ss_cold. Scaling
   each unit instead (14/5.6 and 10/7, same area) gave 0.36 points and four times the run time.
+- **Bias currents halved by the larger mirrors.** nr_bias mirrors VGP with units of the MP0 size,
+  so doubling MP0 to eight units halved every follower, comparator and cascode bias current.
+  The macro drew 36.8 uA in place of 52.8 uA at tt, and the duty mean moved to 50.19% at
+  ss_cold through the cascode levels. Every VGP unit count in nr_bias is doubled, so the
+  currents are those of the budget again (53.1 uA at tt, duty mean 50.02% at ss_cold).
 - **osc window too short below 167 kHz.** Three clock periods must fit between 10 us and the end
   of the run, and at 28 us a part under about 167 kHz (the slow films at the kit's full corner
   values, 156.5 kHz untrimmed) gave no frequency. The run is 31 us, enough for 150 kHz.
