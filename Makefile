@@ -40,10 +40,10 @@ osc: netlist
 
 # DATASHEET PLOTS
 # doc/turnaround_tt.png is written here from a glitch run at typical.
-plots: netlist
+plots: netlist layout
 	signoff sim $(CONFIG) glitch --corner tt
 	python3 -m nonaramp.plots build/signoff/nonaramp.sim.glitch/spec/glitch/tt doc/turnaround_tt.png \
-	  "Schematic, tt, 1.8 V, 27 C, trimmed code, signoff sim glitch"
+	  "Extracted core, other blocks schematic, tt, 1.8 V, 27 C, trimmed code, make plots"
 
 # CROSSING RUNS
 # Outside CI: each block's shortest bench at the crossings, written to doc/crossings.md.
