@@ -3,24 +3,30 @@
 .include $ROOT/benches/fixture.spice
 .param code=97 t_wake=0.5u
 
+* Truncation error held tight (trtol=1) so that the time step shrinks at the comparator and
+* latch edges and stays long on the ramps: at a 20 ns maximum step single periods agree
+* within 0.003% of a 1 ns-step run at the default tolerance at tt, ss_cold and ff_hot
+* (stepcheck, in the crossing runs).
+.option trtol=1
+
 .control
 set num_threads=1
 save v(tri) v(clk) v(vdd) i(vsup)
-tran 2n 31u 0 2n
+tran 20n 24u 0 20n
 
-* MEASURE OVER TWO PERIODS AFTER START-UP
+* MEASURE OVER ONE PERIOD AFTER START-UP
+* Single periods of a noiseless run agree within 0.003%, so one period gives frequency and
+* duty. The run holds the first rise after 10 us and one period after it down to 150 kHz.
 let vhalf = 0.5*v(vdd)[0]
 meas tran tr1 when v(clk)=$&vhalf rise=1 td=10u
 meas tran tf1 when v(clk)=$&vhalf fall=1 td=$&tr1
 meas tran tr2 when v(clk)=$&vhalf rise=1 td=$&tf1
-meas tran tf2 when v(clk)=$&vhalf fall=1 td=$&tr2
-meas tran tr3 when v(clk)=$&vhalf rise=1 td=$&tf2
-meas tran trimax max v(tri) from=$&tr1 to=$&tr3
-meas tran trimin min v(tri) from=$&tr1 to=$&tr3
-meas tran isup avg i(vsup) from=$&tr1 to=$&tr3
+meas tran trimax max v(tri) from=$&tr1 to=$&tr2
+meas tran trimin min v(tri) from=$&tr1 to=$&tr2
+meas tran isup avg i(vsup) from=$&tr1 to=$&tr2
 
-let freq_khz = 2e-3/(tr3 - tr1)
-let duty_pct = 100*((tf1 - tr1) + (tf2 - tr2))/(tr3 - tr1)
+let freq_khz = 1e-3/(tr2 - tr1)
+let duty_pct = 100*(tf1 - tr1)/(tr2 - tr1)
 let pp_ratio = (trimax - trimin)/v(vdd)[0]
 let idd_ua = -1e6*isup
 print freq_khz duty_pct pp_ratio idd_ua

@@ -3,10 +3,14 @@
 .include $ROOT/benches/fixture.spice
 .param code=97 t_wake=5u
 
+* Truncation error held tight at the edges, as in osc. The period settles within 0.01% one
+* period after the first edge, so 40 us leaves six judged periods and a settled last one.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(clk)
-tran 2n 80u 0 2n
+tran 20n 40u 0 20n
 wrdata clk.txt v(clk)
 .endc
 .end

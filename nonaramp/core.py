@@ -14,13 +14,21 @@ from . import trimmed
 CORE = "nr_core"
 
 
+# The cells in the order of the models configuration's library, so that the trim search that
+# a models run records for this same circuit serves this run too.
+ORDER = ["nr_ladder", "nr_r5", "nr_ota", "nr_bias", "nr_fol_n", "nr_fol_p", "nr_fol_mid",
+         "nr_cmp_n", "nr_cmp_p", "nr_latch"]
+
+
 def schematic_netlists(root):
-    """Every leaf cell's schematic netlist except the core's."""
-    paths = sorted(glob.glob(os.path.join(root, "build", "sch", "nr_*.spice")))
-    others = [path for path in paths if os.path.basename(path) != CORE + ".spice"]
-    if not others:
+    """Every leaf cell's schematic netlist except the core's, in library order."""
+    paths = glob.glob(os.path.join(root, "build", "sch", "nr_*.spice"))
+    names = {os.path.basename(path)[:-len(".spice")]: path for path in paths}
+    names.pop(CORE, None)
+    if not names:
         raise FileNotFoundError(f"no schematic netlists in {root}/build/sch: run make netlist")
-    return others
+    order = [name for name in ORDER if name in names] + sorted(set(names) - set(ORDER))
+    return [names[name] for name in order]
 
 
 def write_netlist(folder, core, others):

@@ -1,5 +1,6 @@
-"""Time-step check of the whole-macro clock: the osc deck at its own maximum step against a
-1 ns reference, both run to 60 us at the default code, single periods compared from 12 us on.
+"""Time-step check of the whole-macro clock: the osc deck at its own maximum step and
+truncation tolerance against a 1 ns reference at ngspice's default tolerance, both run to
+60 us at the default code, single periods compared from 12 us on.
 
 Run by `make crossings` as a command bench. Prints step_ns, period_dev_max_pct, freq_dev_pct.
 """
@@ -33,20 +34,26 @@ def bench_step(deck):
     return spice_number(match.group(2))
 
 
-def long_run(deck, step):
-    """The osc deck with its control block replaced by a long record of CLK at the given step."""
+OWN_TOLERANCE = re.compile(r"^\.option\s+trtol\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def long_run(deck, step, own_tolerance=True):
+    """The osc deck with its control block replaced by a long record of CLK at the given step,
+    without the deck's own truncation tolerance if own_tolerance is false."""
     control = (".control\nset num_threads=1\nsave v(clk)\n"
                f"tran {step * 1e9:g}n {STOP_US}u 0 {step * 1e9:g}n\n"
                "wrdata clk.txt v(clk)\n.endc")
+    if not own_tolerance:
+        deck = OWN_TOLERANCE.sub("", deck)
     return re.sub(r"\.control.*?\.endc", control, deck, flags=re.DOTALL)
 
 
-def record(sim, step, vdd, temp, tag):
+def record(sim, step, vdd, temp, tag, own_tolerance=True):
     deck = sim.deck_text("osc", DEFAULT_CODE, vdd, temp)
     folder = os.path.join(sim.folder, tag)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(long_run(deck, step))
+        handle.write(long_run(deck, step, own_tolerance))
     result = subprocess.run(["ngspice", "-b", "run.sp"], capture_output=True, text=True,
                             cwd=folder, timeout=3600)
     with open(os.path.join(folder, "run.log"), "w") as handle:
@@ -64,7 +71,8 @@ def main():
         with open(os.path.join(env["root"], "benches", "osc.sp")) as handle:
             step = bench_step(handle.read())
         own = record(sim, step, env["vdd"], env["temp"], "own_step")
-        reference = record(sim, REFERENCE_STEP_NS * 1e-9, env["vdd"], env["temp"], "reference")
+        reference = record(sim, REFERENCE_STEP_NS * 1e-9, env["vdd"], env["temp"], "reference",
+                           own_tolerance=False)
         single, frequency = step_agreement(own, reference)
     except (TrimError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -4,6 +4,9 @@ held at the corner's own supply and temperature and at both ends of the supply r
 Run by signoff as a command bench. Prints code, untrimmed_khz, freq_khz (three times) and
 supply_shift_pct.
 """
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -151,9 +154,100 @@ def corner_environment():
         raise TrimError(f"signoff environment incomplete: {error}") from error
 
 
+# SEARCH RECORD
+# The search at 27 C and 1.8 V depends only on the process, the circuit and the osc deck. The
+# benches of one run that need its code (trim, glitch, wake, iref_loop) share one search: the
+# first to arrive runs it and records it under a digest of everything that the deck reads,
+# and the others wait for that record. A change in any file that the deck reads gives a new
+# digest, and so a new search.
+RECORDS = os.path.join("build", "trim_search")
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
+
+
+def spice_statements(lines):
+    """Statements of SPICE lines: continuations joined, case and spacing made one, and
+    comments, blank lines, .end and the name after .ends left out, none of which changes
+    what ngspice simulates."""
+    statements = []
+    for line in lines:
+        text = " ".join(line.split())
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and statements:
+            statements[-1] += " " + text[1:].strip()
+        else:
+            statements.append(text)
+    for text in statements:
+        low = text.lower()
+        if low == ".end":
+            continue
+        yield text, ".ends" if low.startswith(".ends") else low
+
+
+def deck_digest(lines, kit_root, digest=None, folder="."):
+    """Digest of deck statements with each project file they include read in place; files of
+    the kit are taken by their path."""
+    digest = digest or hashlib.sha256()
+    for text, statement in spice_statements(lines):
+        match = INCLUDE.match(text)
+        if not match or match.group(1).startswith(kit_root):
+            digest.update(statement.encode() + b"\n")
+            continue
+        path = os.path.join(folder, match.group(1))
+        try:
+            with open(path) as handle:
+                included = handle.read()
+        except OSError as error:
+            raise TrimError(f"cannot read {path}, which the deck includes: {error}") from error
+        deck_digest(included.splitlines(), kit_root, digest, os.path.dirname(path))
+    return digest
+
+
+def search_key(sim):
+    """Digest of the osc deck at 27 C and 1.8 V, the ngspice start-up file and the search's aims."""
+    lines = sim.deck_text("osc", 0, 1.8, 27).splitlines()[1:]
+    init = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
+    if os.path.isfile(init):
+        with open(init) as handle:
+            lines += handle.read().splitlines()
+    lines.append(f"search {TARGET_KHZ} {DEFAULT_CODE} {CODES} {MAX_RUNS} {R_START} {R_STEP}")
+    kit_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return deck_digest(lines, kit_root, folder=sim.root).hexdigest()[:24]
+
+
+def write_record(path, code, freq, runs):
+    with open(path + ".tmp", "w") as handle:
+        json.dump({"code": code, "freq_khz": freq, "runs": {str(c): f for c, f in runs.items()}}, handle)
+    os.replace(path + ".tmp", path)
+
+
+def read_record(path):
+    """(code, frequency, runs) of a recorded search; a garbled record fails."""
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+        runs = {int(c): float(f) for c, f in record["runs"].items()}
+        code, freq = int(record["code"]), float(record["freq_khz"])
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise TrimError(f"the search record {path} cannot be read: {error}") from error
+    if runs.get(code) != freq or DEFAULT_CODE not in runs:
+        raise TrimError(f"the search record {path} does not hold its own code and the default")
+    return code, freq, runs
+
+
 def search(sim):
-    """Trim at 27 C and 1.8 V for the corner's process."""
-    return find_code(lambda c: sim.frequency(c, 1.8, 27))
+    """Trim at 27 C and 1.8 V for the corner's process, once for each digest of the deck."""
+    path = os.path.join(sim.root, RECORDS, search_key(sim) + ".json")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.exists(path):
+            print(f"trim search read from {path}", file=sys.stderr)
+            return read_record(path)
+        code, freq, runs = find_code(lambda c: sim.frequency(c, 1.8, 27))
+        write_record(path, code, freq, runs)
+        print(f"trim search recorded in {path}", file=sys.stderr)
+        return code, freq, runs
 
 
 def trim_and_hold(sim, vdd, temp):

@@ -36,3 +36,11 @@ def test_long_run_replaces_the_control_block():
     assert "print freq_khz" not in deck
     assert "tran 1n 60u 0 1n" in deck
     assert deck.count(".control") == 1 and deck.endswith(".end\n")
+
+
+def test_reference_drops_the_decks_own_tolerance_only():
+    deck = DECK.replace(".control", ".option trtol=1\n.option reltol=1e-4\n.control")
+    own = long_run(deck, 2e-8)
+    reference = long_run(deck, 1e-9, own_tolerance=False)
+    assert ".option trtol=1" in own and "tran 20n 60u 0 20n" in own
+    assert "trtol" not in reference and ".option reltol=1e-4" in reference

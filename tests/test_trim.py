@@ -146,3 +146,74 @@ def test_trimmed_iref_loop_refuses_missing_environment(monkeypatch):
     from nonaramp import trimmed
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert trimmed.main(["trimmed", "iref_loop"]) == 1
+
+
+# SEARCH RECORD
+
+def search_tree(tmp_path, netlist_text, folder="run"):
+    """A project root with an osc deck, a top level, a corner header and a netlist in a run folder."""
+    (tmp_path / "benches").mkdir(exist_ok=True)
+    (tmp_path / "spice").mkdir(exist_ok=True)
+    (tmp_path / "benches" / "osc.sp").write_text("* osc\n.include $ROOT/spice/top.spice\n.param code=97 t_wake=0.5u\n.end\n")
+    (tmp_path / "spice" / "top.spice").write_text(".subckt top a\nr1 a 0 1k\n.ends\n")
+    run = tmp_path / folder
+    run.mkdir()
+    (run / "header.spice").write_text("* tt\n.include /kit/models.spice\n.temp 27\n")
+    (run / "cells.spice").write_text(netlist_text)
+    return trim.Simulator(str(tmp_path), str(run / "header.spice"), str(run / "cells.spice"), str(run))
+
+
+def test_search_key_reads_included_files_and_ignores_comments(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    one = search_tree(tmp_path, "* The cells of bench trim\n.subckt c a\nr1 a 0 2k\n.ends\n", "one")
+    two = search_tree(tmp_path, "* The cells of bench glitch\n.subckt c a\nr1 a 0 2k\n.ends\n", "two")
+    three = search_tree(tmp_path, "* The cells of bench wake\n.subckt c a\nr1 a 0 2.1k\n.ends\n", "three")
+    assert trim.search_key(one) == trim.search_key(two)
+    assert trim.search_key(one) != trim.search_key(three)
+    before = trim.search_key(one)
+    (tmp_path / "spice" / "top.spice").write_text(".subckt top a\nr1 a 0 1.5k\n.ends\n")
+    assert trim.search_key(one) != before
+
+
+def test_search_key_fails_on_a_missing_include(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    sim = search_tree(tmp_path, ".include missing.spice\n")
+    with pytest.raises(trim.TrimError, match="missing.spice"):
+        trim.search_key(sim)
+
+
+def test_search_runs_once_and_the_record_is_read_back(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    sim = search_tree(tmp_path, ".subckt c a\n.ends\n")
+    calls = []
+
+    def frequency(code, vdd, temp):
+        calls.append(code)
+        return 250.5 * (trim.relative_resistance(97) / trim.relative_resistance(code)) * 1.1
+
+    monkeypatch.setattr(sim, "frequency", frequency)
+    first = trim.search(sim)
+    count = len(calls)
+    assert count >= 2 and first[0] > 97
+    assert trim.search(sim) == first
+    assert len(calls) == count
+
+
+def test_garbled_search_record_fails(tmp_path):
+    path = tmp_path / "record.json"
+    path.write_text('{"code": 12, "freq_khz": 250.1, "runs": {"12": 250.1}}')
+    with pytest.raises(trim.TrimError, match="default"):
+        trim.read_record(str(path))
+    path.write_text('{"code": 12, "runs": ')
+    with pytest.raises(trim.TrimError, match="cannot be read"):
+        trim.read_record(str(path))
+
+
+def test_statements_join_continuations_and_ignore_what_ngspice_ignores():
+    one = ["* cell", ".SUBCKT c a b", "R1 a b 1K", "+ m=1", ".ENDS c", ".end"]
+    two = [".subckt c a b", "r1  a b 1k m=1", "", ".ends"]
+    three = [".subckt c a b", "r1 a b 1k m=2", ".ends"]
+    digest = lambda lines: trim.deck_digest(lines, "/kit").hexdigest()
+    assert digest(one) == digest(two)
+    assert digest(one) != digest(three)

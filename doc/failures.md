@@ -78,8 +78,22 @@ runs at the corner named, on the schematic unless an entry says the core was ext
   3907 to 3943 ns at tt and the clock read 254.6 kHz, against 251.7 kHz at a 1 ns step. The
   comparator and latch edges fall between time points. At tt a 2 ns and a 3 ns step both held
   single periods within 0.02% of the 1 ns reference and 5 ns did not (0.3%), but at ff_hot, where
-  the edges are fastest, 3 ns left single periods 0.08% off (the stepcheck bench of the crossing runs, run once at 3 ns). The
-  benches that time edges run at 2 ns (osc, trim, wake) or 1 ns (glitch).
+  the edges are fastest, 3 ns left single periods 0.08% off (the stepcheck bench of the crossing
+  runs, run once at 3 ns). The benches that time edges first ran at 2 ns (osc, trim, wake) or
+  1 ns (glitch).
+- **CI over an hour at the 2 ns step.** An osc run took about 2 minutes alone and 7 minutes on a
+  loaded machine, and the 93 osc runs of the mismatch rows, five trim searches at each corner
+  and the planted faults came to more than an hour on 8 cores; the core bench timed out at
+  15 minutes. The edge benches now hold the truncation error tight (trtol=1), so the step
+  shrinks at the edges and stays long on the ramps: 20 ns maximum in osc, trim and wake, 5 ns in
+  glitch. Single periods agree within 0.0027% and the frequency within 0.0022% of a 1 ns run
+  at the default tolerance at tt, ss_cold and ff_hot (stepcheck, in the crossing runs), the
+  turnaround departure at tt reads 1.658 mV against 1.661 mV, and an osc run takes about 65 s
+  in place of 125 s. reltol=1e-3 at the same step was tried and read the clock 1.2% fast. The osc
+  deck measures one period (24 us run in place of 31 us), the wake deck ends at 40 us in place
+  of 80 us (at tt the period is settled within 0.01% one period after the first edge, and the
+  period at 40 us equals the one at 80 us within 0.0001%), and the trim search is recorded once
+  for each circuit and process and read by the other benches of the run (build/trim_search).
 - **Duty margin at ss_cold.** With 160 um2 PMOS and 70 um2 NMOS mirror devices, 30 samples gave
   a worst duty of 51.28% and a sigma of 0.51 points at ss_cold. Each mirror device now has twice
   the units (eight 10/4 PMOS, four 7/5 NMOS), and the sigma is 0.30 points at ss_cold. Scaling
@@ -91,7 +105,8 @@ runs at the corner named, on the schematic unless an entry says the core was ext
   currents are those of the budget again (53.1 uA at tt, duty mean 50.02% at ss_cold).
 - **osc window too short below 167 kHz.** Three clock periods must fit between 10 us and the end
   of the run, and at 28 us a part under about 167 kHz (the slow films at the kit's full corner
-  values, 156.5 kHz untrimmed) gave no frequency. The run is 31 us, enough for 150 kHz.
+  values, 156.5 kHz untrimmed) gave no frequency. The run became 31 us, enough for 150 kHz, and
+  with one measured period it is 24 us, still enough for 150 kHz.
 
 - **Ramp stepped by 37 mV at each trough.** With a make-before-break overlap of several ns, the
   charge switch and its twin join TRI to VMID through two switches while both conduct, so VMID
