@@ -12,11 +12,31 @@
 .control
 set num_threads=1
 save v(tri) v(clk) v(vdd) i(vsup)
+
+* RUN UNTIL ONE PERIOD AFTER START-UP IS IN THE RECORD
+* The run pauses each microsecond from 14 us on and ends once two rising clock edges after
+* 10 us are in the record; a part down to 150 kHz runs on to 24 us. ('gt' and 'lt' are the
+* control language's comparisons: '>' there would redirect output.)
+let t_next = 14e-6
+stop when time > 14u
 tran 20n 24u 0 20n
+let rises = 0
+while time[length(time)-1] lt 23.9e-6
+  let high = v(clk) gt 0.5*v(vdd)[0]
+  let n = length(high)
+  let rises = mean(((high[1,n-1] - high[0,n-2]) gt 0.5) * (time[1,n-1] gt 10e-6)) * (n - 1)
+  if rises ge 2
+    break
+  end
+  let t_next = t_next + 1e-6
+  delete all
+  stop when time > $&t_next
+  resume
+end
 
 * MEASURE OVER ONE PERIOD AFTER START-UP
 * Single periods of a noiseless run agree within 0.003%, so one period gives frequency and
-* duty. The run holds the first rise after 10 us and one period after it down to 150 kHz.
+* duty.
 let vhalf = 0.5*v(vdd)[0]
 meas tran tr1 when v(clk)=$&vhalf rise=1 td=10u
 meas tran tf1 when v(clk)=$&vhalf fall=1 td=$&tr1
