@@ -2,11 +2,16 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and the
-plan. Each found fault is listed below with its failing case, its severity, the fix taken into
-the plan, and the run that covers it with that run's present result. Every result is from the schematic
-in ``signoff run signoff/nonaramp.toml`` of this revision, run on 2026-12-22, unless marked
-otherwise. Crossing runs, the model and the extracted core come later and are listed as not
-yet run.
+plan, and again after each revision. Each fault found is listed below with its failing case, its
+severity, the fix taken into the plan, and the run that covers it with that run's present
+result.
+
+Unless a row says otherwise, a result comes from ``signoff run signoff/nonaramp.toml`` in the CI run of commit 2596c9d on 2026-12-23,
+at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot
+(ff, 1.98 V, 85 C, res and cap low). In that configuration ``nr_core`` is simulated from its
+extracted layout (capacitance only) and every other block from its schematic. Results marked
+*crossing runs* come from ``make crossings`` and are listed in full in doc/crossings.md. The
+model and ``nr_ctrl`` are not built yet, and rows that need them say so.
 
 First review
 ------------
@@ -24,66 +29,76 @@ First review
      - Trimming only R_hp moved k = R_gp/R_hp with the code. A res-low, cap-low part trims to
        about code 110, where k = 1.56 and the frequency reaches -4.3% at -40 C.
      - serious
-     - Ganged trim: every bit inserts units into both legs in the ratio k = 1.79, so k holds at
-       every code.
-     - ``trim`` at the three corners: frequency after trim 247.4 to 251.6 kHz over the three corners and both supply ends, met. The crossing runs (tt and res-low, cap-low
-       at -40 C, res-high, cap-high at 85 C) are not yet run.
+     - Ganged trim: every bit inserts units into both legs in the ratio k, so k holds at every
+       code (k = 2.39 since R3-4).
+     - ``trim`` at the three corners: 249.11 to 251.45 kHz over both supply ends and the corner's temperature (tt 250.52 to 251.45, ss_cold 249.11 to 250.17, ff_hot 249.87 to 250.52 kHz), met. Crossing runs at the temperature
+       ends with res and cap low and high: 247.61 to 250.29 kHz trimmed (tt, ss and ff
+       devices), met.
    * - DR2
      - Bypass switches of 0.5% of R_hp gave a 1.55% step at the 63 to 64 carry and 0.5% of
        frequency drift.
      - serious
      - Each bypass switch below 0.05 LSB of its leg at the worst corner, the PD cut switch
        below 0.1 LSB, R_hp from one unit.
-     - ``trimstep`` over all 128 codes: frequency after trim 247.4 to 251.6 kHz over the three corners and both supply ends, metSTEP.
+     - ``trimstep`` over all 256 codes, every carry included: largest step 0.743% (ss_cold; 0.741% at tt, 0.740% at ff_hot), limit 1%,
+       met.
    * - DR3
      - Ladder and follower noise reached the comparators unfiltered, 1.4 ns of jitter on its
        own.
      - serious
      - A 200 kOhm, 2 pF low-pass after each threshold follower.
-     - The ``model`` jitter row is not yet run (the model is not built). Kickback recovery
-       within the half-period is shown by ``follower`` (an assumed 10 fC of kickback moves VH and VL by 1.9 to 4.6 mV and leaves at most 0.40 mV after 2 us).
+     - The ``model`` jitter row is not run yet (the model is not built). Kickback recovery
+       within the half-period is shown by ``follower``: a 10 fC kick moves VH by at most 4.59 mV and VL by at most 4.08 mV (ff_hot), and 2 us later, about half a period, what is left is at most 0.30 mV on VH and 0.40 mV on VL (ss_cold).
    * - DR4
      - Mirrors at 0.15 V overdrive left MPC and MNC out of saturation near each turnaround at
        1.62 V and 85 C.
      - serious
      - Mirrors at about 0.10 V overdrive with low-voltage cascodes, a stack of about 0.26 V.
-     - ``osc`` and ``glitch`` at ss_cold: 208 kHz untrimmed, duty and amplitude met under mismatch, turnaround departure 1.86 mV. The crossing run ff, 85 C, 1.62 V is not
-       yet run.
+     - ``osc`` and ``glitch`` at ss_cold: 210.55 kHz untrimmed, duty and amplitude met
+       under mismatch, turnaround departure 1.7697 mV. Crossing run ff, 1.62 V, 85 C
+       (ff_hot_low): every row met, trimmed 249.87 to 250.52 kHz.
    * - DR5
-     - pfet_01v8 |Vth| of about 1.17 V at ss, -40 C left no headroom for PMOS pairs at VL or
+     - pfet_01v8 threshold magnitude of about 1.17 V at ss, -40 C left no headroom for PMOS pairs at VL or
        PMOS loads under NMOS pairs at VH.
      - serious
      - pfet_01v8_lvt for those devices, with input areas sized for its 10.9 mV um.
-     - ``osc`` at ss_cold: the whole macro oscillates at 208 kHz untrimmed, duty worst 51.28% (sample 26), amplitude met. The crossing run ss, -40 C, 1.62 V with res low is not
-       yet run.
+     - ``osc`` at ss_cold: the whole macro oscillates at 210.55 kHz untrimmed, duty worst
+       49.411 to 50.594%, amplitude met. Crossing run ss, 1.62 V, -40 C with res and cap low
+       (ss_passives_low): every row met, 343.1 kHz untrimmed, 249.01 to 250.29 kHz trimmed.
    * - DR6
      - A single-stage OTA gave about 46 degrees of margin and too little gain for the supply
        budget.
      - serious
      - Two-stage Miller OTA with a series resistor in the compensation, DC loop gain above
        60 dB.
-     - ``iref_loop`` at the three corners: 77.9 to 88.3 degrees, met.
+     - ``iref_loop`` at the three corners, the worst of codes 0, 255 and the trimmed code:
+       68.26 degrees at worst (ff_hot; 73.32 at tt, 76.56 at ss_cold), met. Crossing runs: 62.1 degrees at worst (ff, 1.62 V, -40 C, res and
+       cap low), met.
    * - DR7
      - Two drive lines cannot make both switch pairs make-before-break, so one current source
        loses its path at each turnaround.
      - serious
      - Four drive lines from ``nr_latch``, each pair overlapping at its own crossing.
-     - ``glitch`` on the schematic: 1.74, 1.86 and 2.05 mV at tt, ss_cold and ff_hot at the trimmed code, met on the schematic. The extracted core is not yet drawn.
+     - ``glitch`` at the trimmed code, extracted core: 1.6579 mV at tt, 1.7697 mV at ss_cold, 2.2146 mV at ff_hot, met. The ``core`` bench of
+       ``signoff run signoff/nr_core.toml`` in the same CI run: 1.6579 to 2.2146 mV (ff_hot worst), met.
    * - DR8
      - 2.4 uA into 5 pF over 0.9 V gave 267 kHz.
      - minor
      - I_ref set for 250 kHz with the capacitance the ramp really sees.
-     - ``osc`` at tt (``oscillates_tt``): 254.6 kHz, met.
+     - ``osc`` at tt (``oscillates_tt``): 251.01 kHz, met.
    * - DR9
      - The trim range missed the res-low, cap-low corner.
      - minor
-     - R_hp from 0.76 to 1.45 of its default, default code 44.
-     - ``trim`` prints the chosen code at each corner: 47 (tt), 15 (ss_cold) and 105 (ff_hot), inside 0 to 127.
+     - R_hp from 0.76 to 1.45 of its default, default code 44; since R3-1, eight bits from
+       0.58 to 1.69, default code 97.
+     - ``trim`` prints the code it finds at each corner: 97 at tt, 61 at ss_cold and 156 at ff_hot, inside 0 to 255. Crossing
+       runs: codes 45 to 185 over the nine crossings, 11 to 222 with the films at the kit's
+       full corner values.
    * - DR10
      - The core budget left out R_gp's current.
      - minor
      - Budget corrected.
-     - ``osc`` supply current at tt: 52.8 uA, met.
+     - ``osc`` supply current at tt: 53.115 uA, met.
 
 Second review
 -------------
@@ -99,26 +114,145 @@ Second review
      - Covering run and present result
    * - R2-1
      - R_hp (res_high_po) and R_gp (res_generic_po) are different films. The subtraction in
-       I_ref = (VDD/2)(1/R_hp - 1/R_gp) magnifies a difference between them by k/(k-1) = 2.27
-       and 1/(k-1) = 1.27. With the kit's process sigmas (3.5% and 2.5%, independent), I_ref
-       spreads by 8.6% sigma, against 3.5% when the films track. At 3 sigma with the
-       capacitor high, the untrimmed frequency falls to about 0.66 of the target, below the
-       0.76 that code 0 corrects.
+       I_ref = (VDD/2)(1/R_hp - 1/R_gp) magnifies a difference between them by k/(k-1) and
+       1/(k-1). With the kit's process sigmas (3.5% and 2.5%, independent), I_ref spreads by
+       8.6% sigma, against 3.5% when the films track. At 3 sigma with the capacitor high, the
+       untrimmed frequency falls to about 0.66 of the target, below the 0.76 that code 0
+       corrected.
      - serious
-     - Open. The range must grow (an eighth trim bit, or a wider R_hp span with a finer
-       LSB), which changes the pin list and goes back to review. Listed in the open items.
-     - None yet: the kit's res corners move both films together, so no locked corner shows
-       it. A crossed-film run needs its own corner parameters.
+     - Eight trim bits, R_hp from 0.58 to 1.69 of its default (R3-1). The first answer here,
+       that no run could show the case because the kit's res corners move both films
+       together, was wrong: a command bench can include an edited copy of the corner's
+       resistor parameter file with the films set apart.
+     - ``trim_crossed`` at the three corners, films crossed at three sigma in the direction
+       that widens the corner's spread: the search reaches 249.98 kHz (tt), 250.57 kHz (ss_cold) and 250.49 kHz (ff_hot), and the trimmed part reads 247.43 to 250.38 kHz over both supply ends and the corner's temperature, met (rows ``trim_crossed_reach`` and
+       ``freq_trimmed_crossed``).
    * - R2-2
      - Jitter, turnaround and wake-up judged at the default code run the fast corner 30% fast
        and the slow one slow, with steeper ramps and more bias than a trimmed part has.
      - serious
-     - ``glitch`` and ``wake`` run the trim search for the corner's process first and
-       simulate at the code it finds. The ``model`` bench must do the same when it is built.
-     - ``glitch`` and ``wake`` in CI print the code they ran at: codes 47, 15 and 105, turnaround and wake-up rows met at those codes.
+     - ``glitch``, ``wake`` and ``iref_loop`` run the trim search for the corner's process
+       first and simulate at the code it finds. The ``model`` bench must do the same when it
+       is built.
+     - ``glitch``, ``wake`` and ``iref_loop`` print the code they ran at: 97 at tt, 61 at ss_cold and 156 at ff_hot; the
+       turnaround, wake-up and loop rows are met at those codes.
    * - R2-3
      - READY can power up high with PD tied low, because only PD clears ``nr_ctrl``.
      - serious
      - ``nr_ctrl`` is not built yet. Its description carries the rule: a power-on reset
        inside ``nr_ctrl``, and the reset test must start with PD low.
-     - Not yet run (``nr_ctrl`` is in the open items).
+     - Not run yet (``nr_ctrl`` is in the open items).
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run and present result
+   * - R3-1
+     - With the films crossed at the kit's full corner values, the first circuit ran at
+       163 kHz at code 0 (tt devices, high_po high, generic_po low, MIM high) and 306 kHz at
+       code 127 (the reverse, MIM low): outside the trim range, which would have needed 0.49
+       to 1.79 of the default R_hp.
+     - serious
+     - Eight bits covering the films crossed at three sigma (0.58 to 1.69 of the default
+       R_hp); the full-corner crossing is recorded by the crossing runs.
+     - ``trim_crossed`` rows at three sigma: the search reaches 249.98 kHz (tt), 250.57 kHz (ss_cold) and 250.49 kHz (ff_hot), and the trimmed part reads 247.43 to 250.38 kHz over both supply ends and the corner's temperature, met. Crossing runs at the full
+       corner values (tt devices): codes 11 and 44 (slow films, MIM high and low, -40 C) and
+       155 and 222 (fast films, 85 C); the search reaches 249.1 to 251.0 kHz and the trimmed
+       part reads 243.31 to 249.55 kHz at its temperature and both supply ends, inside the
+       limit.
+   * - R3-2
+     - A crossed part loses the TC cancellation: at the full-corner crossing k moves to about
+       1.39 and the TC to about +640 ppm/K, -4.3% at -40 C for a part trimmed at 27 C; about
+       ±1.2% at three sigma.
+     - serious
+     - k re-centred (R3-4), and the crossed case kept as the row ``freq_trimmed_crossed``.
+     - ``trim_crossed`` at ss_cold (-40 C) and ff_hot (85 C): 247.43 to 248.40 kHz at ss_cold and 248.33 to 248.93 kHz at ff_hot over both supply ends, met. At the
+       full-corner crossing the slow films trimmed at 27 C read 243.31 kHz at -40 C and
+       1.62 V (crossing runs), 0.8 kHz inside the limit.
+   * - R3-3
+     - Duty had 0.22 points of margin in 30 samples: the worst of 30 was 51.28% at ss_cold, so
+       mean plus three sigma lay near 51.5% or beyond.
+     - serious
+     - Mirror devices of twice the area (eight 10/4 PMOS units for MP0, MPC and MPN, four
+       7/5 NMOS units for MND and MNC), with the bias units doubled to keep every mirrored
+       current.
+     - Stretch rows ``duty_3sigma`` and ``amplitude_3sigma`` (30 samples, every corner):
+       duty mean ± 3 sigma 49.044 to 50.998%, inside 48.8 to 51.2% (0.3 points inside the limit);
+       amplitude 0.49702 to 0.51113, inside 0.48 to 0.52. Met.
+   * - R3-4
+     - k = 1.79 was set without the head resistance of the unit, which has no TC; I_ref read
+       -1.4% at -40 C.
+     - minor
+     - k from the minimax of I_ref over -40 to 85 C at tt for the unit as drawn: 2.39 with
+       the 1.41/2.56 res_high_po and 0.5/19.12 res_generic_po units.
+     - ``trim`` at the three corners: 249.11 to 251.45 kHz over both supply ends and the corner's temperature (tt 250.52 to 251.45, ss_cold 249.11 to 250.17, ff_hot 249.87 to 250.52 kHz). Crossing runs ss at 85 C and ff at
+       -40 C, both supply ends: 247.75 to 249.62 kHz trimmed, met.
+   * - R3-5
+     - The review table misquoted DR2: its covering run gave the trimmed frequency and a
+       garbled status, not the largest step.
+     - minor
+     - DR2 quotes ``trimstep``.
+     - This table (DR2).
+   * - R3-6
+     - The benches' 20 ns maximum step biased frequency by +1.2% (254.6 kHz against 251.7 kHz
+       at 1 ns); the trimmed part then read as low as 243.0 kHz where CI reported 5 kHz to
+       spare.
+     - serious
+     - Every bench that times edges holds single periods within 0.02% and frequency within
+       0.1% of a 1 ns-step reference. They run at a tight truncation tolerance (trtol=1), which
+       shortens the step at every edge, with a 20 ns maximum step in ``osc``, ``trim``,
+       ``trim_crossed`` and ``wake`` and 5 ns in ``glitch``; the trim codes and figures
+       above are taken at those steps.
+     - ``stepcheck`` in the crossing runs, osc deck against a 1 ns run at the default
+       tolerance: single periods within 0.0025%, 0.0006% and 0.0027%, frequency within
+       0.0016%, 0.0005% and 0.0022% at tt, ss_cold and ff_hot, met. ``glitch`` at tt read
+       1.658 mV against 1.661 mV at a 1 ns step (one run each, recorded in doc/failures.md).
+
+Review of the second revision
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run and present result
+   * - R4-1
+     - The larger R5 pulled the NODE pole under the reference loop's crossover: 65.7 degrees
+       trimmed at ff_hot, 58.7 with R_gp's poly capacitance, and 52.4 degrees at code 255.
+       ``iref_loop`` ran only at the default code.
+     - serious
+     - R_gp's poly capacitance as an estimated load in ``nr_r5``; narrower units (1.41 um
+       res_high_po, 0.5 um res_generic_po) and the OTA input degeneration raised to about
+       350 kOhm a side, which halves the crossover.
+     - ``iref_loop`` at codes 0, 255 and the trimmed code at every corner, worst taken:
+       68.26 degrees at worst (ff_hot; 73.32 at tt, 76.56 at ss_cold), NODE pole at least 4.45 times the crossover, met. Crossing run ff,
+       1.62 V, 85 C (ff_hot_low): 64.6 degrees, met.
+   * - R4-2
+     - A core bench with only the bias, OTA, R5 and latch needs ideal sources for VM_R and
+       VMID and drops the comparators and the 0.2 pF load, reading about 1.3 mV where the
+       macro reads 2.7 mV.
+     - serious
+     - ``core`` is the ``glitch`` run with the extracted core as the only listed cell and
+       every other block, comparators and the TRI load among them, from its schematic.
+     - ``core`` (signoff/nr_core.toml): 1.6579 to 2.2146 mV (ff_hot worst), met. The planted layout fault (the switch
+       common node routed the long way round the capacitor) fails both ``core``
+       (``fault_layout``) and the macro's ``glitch`` (``fault_layout_macro``): caught in
+       both configurations.
+   * - R4-3
+     - Duty sized at the tt sigma left mean + 3 sigma at 51.33% at ss_cold, 0.17 points from
+       the limit.
+     - moderate
+     - Sized at ss_cold: twice the mirror area (R3-3).
+     - ``duty_3sigma`` at ss_cold: mean ± 3 sigma 49.044 to 50.998%, met.

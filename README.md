@@ -36,58 +36,95 @@ READY flip-flops would power up in an arbitrary state.
 
 ## Results
 
-All figures below are from the schematic, taken from `spec/table.md` of
-`signoff run signoff/nonaramp.toml` on this revision (2026-12-22), at the corners tt (1.8 V,
+Every figure in this table comes from `signoff run` in the CI run of commit 2596c9d on 2026-12-23, at the corners tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap
-low). Duty and amplitude include 30 fixed-seed mismatch samples at each corner. Nothing is
-extracted yet.
+low). In `signoff/nonaramp.toml` the core `nr_core` is simulated from its extracted layout
+(capacitance only) and every other block from its schematic, a mix that signoff prints as 'on
+the schematic'; the Source column says which. Duty and amplitude include 30 fixed-seed mismatch
+samples at each corner. Rows marked (own) are the project's own, beside the specification's.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Oscillates untrimmed at typical | 225 to 275 kHz | 254.6 kHz | tt | met |
-| Oscillates inside the trim range | 150 to 400 kHz | 208.2 to 333.0 kHz | ss_cold, ff_hot | met |
-| Frequency after trim, held over supply and temperature | 242.5 to 257.5 kHz | 247.4 kHz | ss_cold | met |
-| Largest trim step | at most 1% | 0.729% | ff_hot | met |
-| Duty cycle under mismatch | 48.5 to 51.5% | 51.28% | ss_cold sample 26 | met |
-| Peak-to-peak over VDD under mismatch | 0.48 to 0.52 | 0.4919 | ff_hot sample 18 | met |
-| Departure at turnaround (schematic, at the trimmed code) | at most 3 mV | 2.05 mV | ff_hot | met on the schematic; extracted row open |
-| Period jitter from .noise (model) | at most 2 ns rms | | | open: model not built |
-| Wake-up, periods from 10 us on | within 2% | 0.61% | ss_cold | met |
-| Supply current at typical | at most 60 uA | 52.8 uA | tt | met |
-| Model frequency against transistors | within 1% | | | open: model not built |
-| Phase margin, reference loop | at least 60 deg | 77.9 deg | ff_hot | met |
-| Phase margin, VH, VL and VMID followers | at least 60 deg | 87.3, 96.4, 70.2 deg | ss_cold, ss_cold, tt | met |
-| Power-down current (stretch) | at most 100 nA | 7.4 nA | tt | met |
-| Frequency move over the supply range (stretch) | at most 1% | 0.55% | tt | met |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Oscillates untrimmed at typical | 225 to 275 kHz | 251.01 kHz | tt | core extracted, rest schematic | met |
+| Oscillates inside the trim range | 150 to 400 kHz | 210.55 to 313.94 kHz | ss_cold, ff_hot | core extracted, rest schematic | met |
+| Frequency after trim, held over supply and temperature | 242.5 to 257.5 kHz | 249.11 to 251.45 kHz | all three | core extracted, rest schematic | met |
+| Largest trim step, 256 codes | at most 1% | 0.743% | ss_cold | schematic | met |
+| Duty cycle under mismatch | 48.5 to 51.5% | 49.411 to 50.594% | ss_cold | core extracted, rest schematic | met |
+| Peak-to-peak over VDD under mismatch | 0.48 to 0.52 | 0.49955 to 0.50962 | ff_hot | core extracted, rest schematic | met |
+| Departure at turnaround, trimmed code | at most 3 mV | 2.2146 mV | ff_hot | extracted core in the whole macro | met |
+| Departure at turnaround, `core` bench of `signoff/nr_core.toml` | at most 3 mV | 2.2146 mV | ff_hot | extracted core, other blocks schematic | met |
+| Period jitter from .noise | at most 2 ns rms | | | model | open: model not built |
+| Wake-up, periods from 10 us on | within 2% | 0.0009% | ff_hot | core extracted, rest schematic | met |
+| Supply current at typical | at most 60 uA | 53.115 uA | tt | core extracted, rest schematic | met |
+| Model frequency against transistors | within 1% | | | model | open: model not built |
+| Phase margin, reference loop (codes 0, 255, trimmed) | at least 60 deg | 68.26 deg | ff_hot | core extracted, rest schematic | met |
+| Phase margin, VH, VL and VMID followers | at least 60 deg | 87.34, 96.45 and 70.20 deg | ss_cold, ss_cold, tt | schematic | met |
+| Power-down current (stretch) | at most 100 nA | 7.476 nA | tt | core extracted, rest schematic | met |
+| Frequency move over the supply range (stretch) | at most 1% | 0.425% | ss_cold | core extracted, rest schematic | met |
+| Duty, mean ± 3 sigma of 30 samples (own, stretch) | 48.8 to 51.2% | 49.044 to 50.998% | ss_cold | core extracted, rest schematic | met |
+| Peak-to-peak, mean ± 3 sigma of 30 samples (own, stretch) | 0.48 to 0.52 | 0.49702 to 0.51113 | ss_cold | core extracted, rest schematic | met |
+| Trim search reach, films crossed at three sigma (own) | 242.5 to 257.5 kHz | 249.98 to 250.57 kHz | all three | core extracted, rest schematic | met |
+| Frequency after trim, films crossed at three sigma (own) | 242.5 to 257.5 kHz | 247.43 kHz | ss_cold | core extracted, rest schematic | met |
 
-The untrimmed frequency at 27 C and 1.8 V (trim bench, schematic) spreads from 210.5 kHz with
-ss devices and high resistors and capacitors to 333.8 kHz with ff devices and low ones, -15.8%
-to +33.5% around 250 kHz. The trim search picks codes 15, 47 and 105 for the three corners.
-The area is not reported yet, because the core is not drawn.
+The drawn core passes DRC with no error in Magic and in KLayout, matches its schematic in LVS,
+and is extracted with capacitance only (`signoff run signoff/nr_core.toml`, SIGNOFF PASS in
+the same run). The two planted faults of the circuit and the layout are caught: a ladder tap
+one unit high (`fault_circuit`, caught by the untrimmed frequency at typical) and the
+switch common node routed the long way round the capacitor (`fault_layout`, caught by the
+turnaround in both configurations).
+
+**Area.** The drawn core `nr_core` is 7,256 um2 (CELL.area_um2 of `signoff/nr_core.toml`). The
+whole macro is not drawn. As an estimate only, from the device areas of the other blocks'
+schematics (40,610 um2, `python3 -m nonaramp.area 7256`) with an allowance of twice that area
+for spacing, wells and routing, plus the drawn core, it is about 88,500 um2 (0.09 mm2).
+
+![Layout of nr_core](doc/nr_core_layout.png)
+
+The drawn core (`make layout_png`, from the GDS that `make layout` builds): the PMOS mirror
+array at the top, the NMOS mirrors below it, the switch pairs beside the MIM capacitor's top
+plate and the capacitor's four units.
+
+**Untrimmed spread and trim.** The untrimmed frequency at its corner spreads from
+210.55 kHz (ss_cold) to 313.94 kHz (ff_hot); the trim search at 27 C and 1.8 V picks codes
+97 at tt, 61 at ss_cold and 156 at ff_hot. Over the crossing runs (`make crossings`, doc/crossings.md) it spreads from 193.0 kHz
+(ff devices, 1.98 V, 85 C, res and cap high) to 343.1 kHz (ss devices, 1.62 V, -40 C, res and
+cap low), and with the films at the kit's full corner values the search finds codes 11 to 222
+and the trimmed part reads 243.3 to 249.6 kHz. Every locked row is met at every crossing;
+supply current, a typical-only row, reads up to 66.4 uA at ff, 1.98 V, -40 C.
 
 ![Ramp at its turnarounds](doc/turnaround_tt.png)
 
-The ramp at typical, from the schematic (`make plots`, which runs `signoff sim` on the glitch
-bench at tt and the trimmed code). Each turnaround is a clean corner, with the charge switch and
-its twin overlapping by 0.13 to 0.57 ns (the latch bench, `signoff sim signoff/nonaramp.toml
-latch` at the three corners, schematic; no row uses that bench, so CI does not run it).
+The ramp at typical and the trimmed code, with the extracted core and the other blocks from
+their schematics (`make plots`, which runs `signoff sim` on the glitch bench at tt). Each
+turnaround is a clean corner, with the charge switch and its twin overlapping by 0.13 to
+0.57 ns (the latch bench, `signoff sim signoff/nonaramp.toml latch` at the three corners,
+schematic; no row uses that bench, so CI does not run it, and the comparator delay bench
+likewise runs only in the crossing runs).
 
-The logic rows (READY), the model rows, the drawn and extracted core and the planted faults
-are not built yet. Each stands in `signoff/pending` with its reason, and CI prints that list.
+The logic rows (READY), the model rows, `nr_ctrl` and the two planted faults that come with the
+model and the logic are not built yet. Each stands in `signoff/pending` with its reason, and CI
+prints that list.
 
 ## Running it
 
 The project needs the `signoff` command, which is the project's sign-off: only a last line of
 SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the open list in
-`signoff/pending`. It also needs ngspice, xschem and the sky130A kit under PDK_ROOT, and Python
-with numpy and pytest (`pip install -r requirements.txt`).
+`signoff/pending`. It also needs ngspice, xschem, Magic, Netgen, KLayout (with its Python
+module) and the sky130A kit under PDK_ROOT, and Python with numpy, pytest and matplotlib
+(`pip install -r requirements.txt`).
 
 | Command | What it does |
 |---|---|
 | `make osc` | Netlists the schematics and runs the whole macro at typical, printing frequency, duty, amplitude and supply current |
-| `make test` | Netlists everything from source, runs the Python tests, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | Draws `nr_core` with the Magic script `layout/nr_core.tcl` into `build/layout/nr_core.gds` |
+| `make layout_png` | Writes `doc/nr_core_layout.png` from that GDS with KLayout's Python module |
+| `make plots` | Writes `doc/turnaround_tt.png` from a glitch run at typical |
+| `make crossings` | The crossing runs outside CI (about half an hour on 8 cores), written to `doc/crossings.md` |
+| `make test` | Netlists and draws everything from source, runs the Python tests, then `signoff run` on every configuration in `signoff/`, side by side |
 
-`.ci/run` installs what it needs and runs `make test`.
+`.ci/run` installs what it needs, runs `make test` and prints how long the whole run took.
+The benches that need the trimmed code share one trim search for each circuit and process,
+recorded under `build/trim_search`.
 
 ## Layout of the repository
 
@@ -95,8 +132,9 @@ with numpy and pytest (`pip install -r requirements.txt`).
 |---|---|
 | `xschem/` | Leaf cells, one xschem schematic each, netlisted by `make` into `build/sch/` |
 | `spice/` | The top level `nonaramp`, a hand-written subcircuit |
+| `layout/` | The Magic script that draws `nr_core`, and the script that plots its GDS |
 | `benches/` | ngspice decks, one a bench |
-| `nonaramp/` | Python: waveform measurements, the trim search and the runs at the trimmed code |
-| `signoff/` | The sign-off configuration, the locked limits and the open items |
-| `doc/` | Design review table, design failures |
-| `tests/` | Tests of the measurement and search code |
+| `nonaramp/` | Python: waveform measurements, the trim search, the runs at the trimmed code, the crossed films, the core bench, the crossing runs and the area estimate |
+| `signoff/` | The sign-off configurations (`nonaramp` of kind models, `nr_core` of kind analog), the locked limits and the open items |
+| `doc/` | Design review table, design failures, crossing runs, plots |
+| `tests/` | Tests of the measurement and search code; `tests/faults/` holds the planted faults |

@@ -96,7 +96,8 @@ runs at the corner named, on the schematic unless an entry says the core was ext
   for each circuit and process and read by the other benches of the run (build/trim_search).
   With these, CI took 33 min 29 s, 24 minutes of it in the 93 osc runs. The osc deck now
   pauses each microsecond from 14 us on and ends once one period after 10 us is in the record,
-  so a 250 kHz part stops near 15 us and only a slow one runs to 24 us.
+  so a 250 kHz part stops near 15 us and only a slow one runs to 24 us. With this, CI on a clean
+  clone of commit 2596c9d took 8 min 20 s on 8 cores (2026-12-23).
 - **Duty margin at ss_cold.** With 160 um2 PMOS and 70 um2 NMOS mirror devices, 30 samples gave
   a worst duty of 51.28% and a sigma of 0.51 points at ss_cold. Each mirror device now has twice
   the units (eight 10/4 PMOS, four 7/5 NMOS), and the sigma is 0.30 points at ss_cold. Scaling
