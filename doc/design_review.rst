@@ -6,12 +6,13 @@ plan, and again after each revision. Each fault found is listed below with its f
 severity, the fix taken into the plan, and the run that covers it with that run's present
 result.
 
-Unless a row says otherwise, a result comes from ``signoff run signoff/nonaramp.toml`` in the CI run of commit 2596c9d on 2026-12-23,
-at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot
-(ff, 1.98 V, 85 C, res and cap low). In that configuration ``nr_core`` is simulated from its
-extracted layout (capacitance only) and every other block from its schematic. Results marked
-*crossing runs* come from ``make crossings`` and are listed in full in doc/crossings.md. The
-model and ``nr_ctrl`` are not built yet, and rows that need them say so.
+Unless a row says otherwise, a result comes from ``signoff run signoff/nonaramp.toml`` in the CI
+run of commit 2596c9d on 2026-12-23, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40
+C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). In that configuration
+``nr_core`` is simulated from its extracted layout (capacitance only) and every other block from
+its schematic. Results marked *crossing runs* come from ``make crossings`` and are listed in
+full in doc/crossings.md. The model and ``nr_ctrl`` are not built yet, and rows that need them
+say so.
 
 First review
 ------------
@@ -31,7 +32,9 @@ First review
      - serious
      - Ganged trim: every bit inserts units into both legs in the ratio k, so k holds at every
        code (k = 2.39 since R3-4).
-     - ``trim`` at the three corners: 249.11 to 251.45 kHz over both supply ends and the corner's temperature (tt 250.52 to 251.45, ss_cold 249.11 to 250.17, ff_hot 249.87 to 250.52 kHz), met. Crossing runs at the temperature
+     - ``trim`` at the three corners: 249.11 to 251.45 kHz over both supply ends and the corner's
+       temperature (tt 250.52 to 251.45, ss_cold 249.11 to 250.17, ff_hot 249.87 to 250.52 kHz),
+       met. Crossing runs at the temperature
        ends with res and cap low and high: 247.61 to 250.29 kHz trimmed (tt, ss and ff
        devices), met.
    * - DR2
@@ -40,7 +43,8 @@ First review
      - serious
      - Each bypass switch below 0.05 LSB of its leg at the worst corner, the PD cut switch
        below 0.1 LSB, R_hp from one unit.
-     - ``trimstep`` over all 256 codes, every carry included: largest step 0.743% (ss_cold; 0.741% at tt, 0.740% at ff_hot), limit 1%,
+     - ``trimstep`` over all 256 codes, every carry included: largest step 0.743% (ss_cold; 0.741%
+       at tt, 0.740% at ff_hot), limit 1%,
        met.
    * - DR3
      - Ladder and follower noise reached the comparators unfiltered, 1.4 ns of jitter on its
@@ -48,7 +52,9 @@ First review
      - serious
      - A 200 kOhm, 2 pF low-pass after each threshold follower.
      - The ``model`` jitter row is not run yet (the model is not built). Kickback recovery
-       within the half-period is shown by ``follower``: a 10 fC kick moves VH by at most 4.59 mV and VL by at most 4.08 mV (ff_hot), and 2 us later, about half a period, what is left is at most 0.30 mV on VH and 0.40 mV on VL (ss_cold).
+       within the half-period is shown by ``follower``: a 10 fC kick moves VH by at most 4.59 mV and
+       VL by at most 4.08 mV (ff_hot), and 2 us later, about half a period, what is left is at most
+       0.30 mV on VH and 0.40 mV on VL (ss_cold).
    * - DR4
      - Mirrors at 0.15 V overdrive left MPC and MNC out of saturation near each turnaround at
        1.62 V and 85 C.
@@ -58,12 +64,14 @@ First review
        under mismatch, turnaround departure 1.7697 mV. Crossing run ff, 1.62 V, 85 C
        (ff_hot_low): every row met, trimmed 249.87 to 250.52 kHz.
    * - DR5
-     - pfet_01v8 threshold magnitude of about 1.17 V at ss, -40 C left no headroom for PMOS pairs at VL or
+     - pfet_01v8 threshold magnitude of about 1.17 V at ss, -40 C left no headroom for PMOS pairs
+       at VL or
        PMOS loads under NMOS pairs at VH.
      - serious
      - pfet_01v8_lvt for those devices, with input areas sized for its 10.9 mV um.
-     - ``osc`` at ss_cold: the whole macro oscillates at 210.55 kHz untrimmed, duty worst
-       49.411 to 50.594%, amplitude met. Crossing run ss, 1.62 V, -40 C with res and cap low
+     - ``osc`` at ss_cold: the whole macro oscillates at 210.55 kHz untrimmed, duty 49.411 to
+       50.594% over 30 mismatch samples, amplitude met. Crossing run ss, 1.62 V, -40 C with res and
+       cap low
        (ss_passives_low): every row met, 343.1 kHz untrimmed, 249.01 to 250.29 kHz trimmed.
    * - DR6
      - A single-stage OTA gave about 46 degrees of margin and too little gain for the supply
@@ -72,15 +80,18 @@ First review
      - Two-stage Miller OTA with a series resistor in the compensation, DC loop gain above
        60 dB.
      - ``iref_loop`` at the three corners, the worst of codes 0, 255 and the trimmed code:
-       68.26 degrees at worst (ff_hot; 73.32 at tt, 76.56 at ss_cold), met. Crossing runs: 62.1 degrees at worst (ff, 1.62 V, -40 C, res and
+       68.26 degrees at worst (ff_hot; 73.32 at tt, 76.56 at ss_cold), met. Crossing runs: 62.1
+       degrees at worst (ff, 1.62 V, -40 C, res and
        cap low), met.
    * - DR7
      - Two drive lines cannot make both switch pairs make-before-break, so one current source
        loses its path at each turnaround.
      - serious
      - Four drive lines from ``nr_latch``, each pair overlapping at its own crossing.
-     - ``glitch`` at the trimmed code, extracted core: 1.6579 mV at tt, 1.7697 mV at ss_cold, 2.2146 mV at ff_hot, met. The ``core`` bench of
-       ``signoff run signoff/nr_core.toml`` in the same CI run: 1.6579 to 2.2146 mV (ff_hot worst), met.
+     - ``glitch`` at the trimmed code, extracted core: 1.6579 mV at tt, 1.7697 mV at ss_cold,
+       2.2146 mV at ff_hot, met. The ``core`` bench of
+       ``signoff run signoff/nr_core.toml`` in the same CI run: 1.6579 to 2.2146 mV (ff_hot worst),
+       met.
    * - DR8
      - 2.4 uA into 5 pF over 0.9 V gave 267 kHz.
      - minor
@@ -91,7 +102,8 @@ First review
      - minor
      - R_hp from 0.76 to 1.45 of its default, default code 44; since R3-1, eight bits from
        0.58 to 1.69, default code 97.
-     - ``trim`` prints the code it finds at each corner: 97 at tt, 61 at ss_cold and 156 at ff_hot, inside 0 to 255. Crossing
+     - ``trim`` prints the code it finds at each corner: 97 at tt, 61 at ss_cold and 156 at
+       ff_hot, inside 0 to 255. Crossing
        runs: codes 45 to 185 over the nine crossings, 11 to 222 with the films at the kit's
        full corner values.
    * - DR10
@@ -125,7 +137,9 @@ Second review
        together, was wrong: a command bench can include an edited copy of the corner's
        resistor parameter file with the films set apart.
      - ``trim_crossed`` at the three corners, films crossed at three sigma in the direction
-       that widens the corner's spread: the search reaches 249.98 kHz (tt), 250.57 kHz (ss_cold) and 250.49 kHz (ff_hot), and the trimmed part reads 247.43 to 250.38 kHz over both supply ends and the corner's temperature, met (rows ``trim_crossed_reach`` and
+       that widens the corner's spread: the search reaches 249.98 kHz (tt), 250.57 kHz (ss_cold) and
+       250.49 kHz (ff_hot), and the trimmed part reads 247.43 to 250.38 kHz over both supply ends
+       and the corner's temperature, met (rows ``trim_crossed_reach`` and
        ``freq_trimmed_crossed``).
    * - R2-2
      - Jitter, turnaround and wake-up judged at the default code run the fast corner 30% fast
@@ -134,7 +148,8 @@ Second review
      - ``glitch``, ``wake`` and ``iref_loop`` run the trim search for the corner's process
        first and simulate at the code it finds. The ``model`` bench must do the same when it
        is built.
-     - ``glitch``, ``wake`` and ``iref_loop`` print the code they ran at: 97 at tt, 61 at ss_cold and 156 at ff_hot; the
+     - ``glitch``, ``wake`` and ``iref_loop`` print the code they ran at: 97 at tt, 61 at ss_cold
+       and 156 at ff_hot; the
        turnaround, wake-up and loop rows are met at those codes.
    * - R2-3
      - READY can power up high with PD tied low, because only PD clears ``nr_ctrl``.
@@ -163,7 +178,9 @@ Review of the first circuit
      - serious
      - Eight bits covering the films crossed at three sigma (0.58 to 1.69 of the default
        R_hp); the full-corner crossing is recorded by the crossing runs.
-     - ``trim_crossed`` rows at three sigma: the search reaches 249.98 kHz (tt), 250.57 kHz (ss_cold) and 250.49 kHz (ff_hot), and the trimmed part reads 247.43 to 250.38 kHz over both supply ends and the corner's temperature, met. Crossing runs at the full
+     - ``trim_crossed`` rows at three sigma: the search reaches 249.98 kHz (tt), 250.57 kHz
+       (ss_cold) and 250.49 kHz (ff_hot), and the trimmed part reads 247.43 to 250.38 kHz over both
+       supply ends and the corner's temperature, met. Crossing runs at the full
        corner values (tt devices): codes 11 and 44 (slow films, MIM high and low, -40 C) and
        155 and 222 (fast films, 85 C); the search reaches 249.1 to 251.0 kHz and the trimmed
        part reads 243.31 to 249.55 kHz at its temperature and both supply ends, inside the
@@ -174,7 +191,8 @@ Review of the first circuit
        ±1.2% at three sigma.
      - serious
      - k re-centred (R3-4), and the crossed case kept as the row ``freq_trimmed_crossed``.
-     - ``trim_crossed`` at ss_cold (-40 C) and ff_hot (85 C): 247.43 to 248.40 kHz at ss_cold and 248.33 to 248.93 kHz at ff_hot over both supply ends, met. At the
+     - ``trim_crossed`` at ss_cold (-40 C) and ff_hot (85 C): 247.43 to 248.40 kHz at ss_cold and
+       248.33 to 248.93 kHz at ff_hot over both supply ends, met. At the
        full-corner crossing the slow films trimmed at 27 C read 243.31 kHz at -40 C and
        1.62 V (crossing runs), 0.8 kHz inside the limit.
    * - R3-3
@@ -185,7 +203,9 @@ Review of the first circuit
        7/5 NMOS units for MND and MNC), with the bias units doubled to keep every mirrored
        current.
      - Stretch rows ``duty_3sigma`` and ``amplitude_3sigma`` (30 samples, every corner):
-       duty mean ± 3 sigma 49.044 to 50.998%, inside 48.8 to 51.2% (0.3 points inside the limit);
+       duty mean ± 3 sigma 49.044 to 50.998% over the three corners (means 50.04, 50.02 and 50.00%
+       at tt, ss_cold and ff_hot, within 0.2 points of 50%), inside 48.8 to 51.2% (0.3 points
+       inside the limit);
        amplitude 0.49702 to 0.51113, inside 0.48 to 0.52. Met.
    * - R3-4
      - k = 1.79 was set without the head resistance of the unit, which has no TC; I_ref read
@@ -193,7 +213,9 @@ Review of the first circuit
      - minor
      - k from the minimax of I_ref over -40 to 85 C at tt for the unit as drawn: 2.39 with
        the 1.41/2.56 res_high_po and 0.5/19.12 res_generic_po units.
-     - ``trim`` at the three corners: 249.11 to 251.45 kHz over both supply ends and the corner's temperature (tt 250.52 to 251.45, ss_cold 249.11 to 250.17, ff_hot 249.87 to 250.52 kHz). Crossing runs ss at 85 C and ff at
+     - ``trim`` at the three corners: 249.11 to 251.45 kHz over both supply ends and the corner's
+       temperature (tt 250.52 to 251.45, ss_cold 249.11 to 250.17, ff_hot 249.87 to 250.52 kHz).
+       Crossing runs ss at 85 C and ff at
        -40 C, both supply ends: 247.75 to 249.62 kHz trimmed, met.
    * - R3-5
      - The review table misquoted DR2: its covering run gave the trimmed frequency and a
@@ -237,7 +259,8 @@ Review of the second revision
        res_high_po, 0.5 um res_generic_po) and the OTA input degeneration raised to about
        350 kOhm a side, which halves the crossover.
      - ``iref_loop`` at codes 0, 255 and the trimmed code at every corner, worst taken:
-       68.26 degrees at worst (ff_hot; 73.32 at tt, 76.56 at ss_cold), NODE pole at least 4.45 times the crossover, met. Crossing run ff,
+       68.26 degrees at worst (ff_hot; 73.32 at tt, 76.56 at ss_cold), NODE pole at least 4.45 times
+       the crossover, met. Crossing run ff,
        1.62 V, 85 C (ff_hot_low): 64.6 degrees, met.
    * - R4-2
      - A core bench with only the bias, OTA, R5 and latch needs ideal sources for VM_R and
@@ -246,7 +269,8 @@ Review of the second revision
      - serious
      - ``core`` is the ``glitch`` run with the extracted core as the only listed cell and
        every other block, comparators and the TRI load among them, from its schematic.
-     - ``core`` (signoff/nr_core.toml): 1.6579 to 2.2146 mV (ff_hot worst), met. The planted layout fault (the switch
+     - ``core`` (signoff/nr_core.toml): 1.6579 to 2.2146 mV (ff_hot worst), met. The planted
+       layout fault (the switch
        common node routed the long way round the capacitor) fails both ``core``
        (``fault_layout``) and the macro's ``glitch`` (``fault_layout_macro``): caught in
        both configurations.

@@ -162,14 +162,14 @@ C {devices/lab_pin.sym} 1660 1100 0 1 {name=l79 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 1700 1100 2 0 {name=l80 sig_type=std_logic lab=VDD}
 T {PMOS cascodes off} 1720 1140 0 0 0.2 0.2 {}
 T {WIRE ESTIMATE} -60 1340 0 0 0.4 0.4 {}
-C {devices/capa.sym} 0 1440 0 0 {name=CWNB m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 0 1440 0 0 {name=CWNB m=1 value=5f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 0 1410 2 0 {name=l81 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 0 1470 2 0 {name=l82 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 420 1440 0 0 {name=CWVCP m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 420 1440 0 0 {name=CWVCP m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 420 1410 2 0 {name=l83 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 420 1470 2 0 {name=l84 sig_type=std_logic lab=VSS}
 T {runs to the core} 460 1480 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 1440 0 0 {name=CWVCN m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 840 1440 0 0 {name=CWVCN m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 840 1410 2 0 {name=l85 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 840 1470 2 0 {name=l86 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} -300 -400 0 0 {name=p0 lab=VDD}

@@ -332,16 +332,16 @@ C {devices/lab_pin.sym} 1280 3370 2 0 {name=l246 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1240 3340 0 1 {name=l247 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1280 3340 2 0 {name=l248 sig_type=std_logic lab=VSS}
 T {WIRE ESTIMATE} -60 3580 0 0 0.4 0.4 {}
-C {devices/capa.sym} 0 3680 0 0 {name=CWQ m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 0 3680 0 0 {name=CWQ m=1 value=2f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 0 3650 2 0 {name=l249 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 0 3710 2 0 {name=l250 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 420 3680 0 0 {name=CWQB m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 420 3680 0 0 {name=CWQB m=1 value=2f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 420 3650 2 0 {name=l251 sig_type=std_logic lab=QB}
 C {devices/lab_pin.sym} 420 3710 2 0 {name=l252 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 840 3680 0 0 {name=CWCLK m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 840 3680 0 0 {name=CWCLK m=1 value=5f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 840 3650 2 0 {name=l253 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 840 3710 2 0 {name=l254 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1260 3680 0 0 {name=CWCLKB m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1260 3680 0 0 {name=CWCLKB m=1 value=5f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1260 3650 2 0 {name=l255 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 1260 3710 2 0 {name=l256 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} -300 -400 0 0 {name=p0 lab=VDD}

@@ -36,12 +36,13 @@ READY flip-flops would power up in an arbitrary state.
 
 ## Results
 
-Every figure in this table comes from `signoff run` in the CI run of commit 2596c9d on 2026-12-23, at the corners tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap
-low). In `signoff/nonaramp.toml` the core `nr_core` is simulated from its extracted layout
-(capacitance only) and every other block from its schematic, a mix that signoff prints as 'on
-the schematic'; the Source column says which. Duty and amplitude include 30 fixed-seed mismatch
-samples at each corner. Rows marked (own) are the project's own, beside the specification's.
+Every figure in this table comes from `signoff run` in the CI run of commit 2596c9d on
+2026-12-23, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and
+ff_hot (ff, 1.98 V, 85 C, res and cap low). In `signoff/nonaramp.toml` the core `nr_core` is
+simulated from its extracted layout (capacitance only) and every other block from its schematic,
+a mix that signoff prints as 'on the schematic'; the Source column says which. Duty and
+amplitude include 30 fixed-seed mismatch samples at each corner. Rows marked (own) are the
+project's own, beside the specification's.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -84,9 +85,11 @@ The drawn core (`make layout_png`, from the GDS that `make layout` builds): the 
 array at the top, the NMOS mirrors below it, the switch pairs beside the MIM capacitor's top
 plate and the capacitor's four units.
 
-**Untrimmed spread and trim.** The untrimmed frequency at its corner spreads from
+**Untrimmed spread and trim.** In the same CI run, with the core extracted and the rest from
+their schematics, the untrimmed frequency at its corner spreads from
 210.55 kHz (ss_cold) to 313.94 kHz (ff_hot); the trim search at 27 C and 1.8 V picks codes
-97 at tt, 61 at ss_cold and 156 at ff_hot. Over the crossing runs (`make crossings`, doc/crossings.md) it spreads from 193.0 kHz
+97 at tt, 61 at ss_cold and 156 at ff_hot. Over the crossing runs (`make crossings`,
+doc/crossings.md, run on 2026-12-23, core extracted) it spreads from 193.0 kHz
 (ff devices, 1.98 V, 85 C, res and cap high) to 343.1 kHz (ss devices, 1.62 V, -40 C, res and
 cap low), and with the films at the kit's full corner values the search finds codes 11 to 222
 and the trimmed part reads 243.3 to 249.6 kHz. Every locked row is met at every crossing;
