@@ -20,8 +20,14 @@ save v(tri) v(clk) v(vdd) i(vsup)
 let t_next = 14e-6
 stop when time > 14u
 tran 20n 24u 0 20n
+* A run that stops short of 24 us would resume for ever, so the passes are counted.
 let rises = 0
+let passes = 0
 while time[length(time)-1] lt 23.9e-6
+  let passes = passes + 1
+  if passes gt 12
+    break
+  end
   let high = v(clk) gt 0.5*v(vdd)[0]
   let n = length(high)
   let rises = mean(((high[1,n-1] - high[0,n-2]) gt 0.5) * (time[1,n-1] gt 10e-6)) * (n - 1)

@@ -280,3 +280,72 @@ Review of the second revision
      - moderate
      - Sized at ss_cold: twice the mirror area (R3-3).
      - ``duty_3sigma`` at ss_cold: mean ± 3 sigma 49.044 to 50.998%, met.
+
+Review of the model, READY and its reset
+----------------------------------------
+
+The model, the READY logic, its power-on reset and the changes that they brought were reviewed
+in the same way. Results in this table come from the CI run named at the top of this file
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run and present result
+   * - R5-1
+     - The first jitter estimate was 2.89 ns at tt against 2 ns. The OTA's two tail devices,
+       one at each source of the degenerated input pair (R4-1), made their noise differential:
+       about two thirds of the ramp current noise from 10 to 100 kHz, 4.1e-12 A/sqrt(Hz)
+       white up to the loop's 1 MHz bandwidth.
+     - serious
+     - One tail pair at the midpoint of the source resistors, so that its noise is common
+       mode, with the Miller capacitor raised to 12.8 pF and the pair's gain with it so that the
+       crossover stays near 300 kHz. Two small auxiliary pairs restore the slew rate at
+       wake-up.
+     - ``model``: JITTER_RESULT
+   * - R5-2
+     - READY counted in CLK rises as the plan had it ("the third rise after PD falls") rises
+       7.8 us after PD at 257.5 kHz, because the first rise comes as PD falls.
+     - serious
+     - READY on the fourth rise after the clear ends: at least three whole periods, 11.65 us
+       at 257.5 kHz. The chain of four flip-flops fed with a constant one is its own release
+       synchroniser.
+     - ``logic``: failures 0 over 186 checks, reset_unknown 0; ``wake``: READY_WAKE_RESULT.
+       ``fault_logic`` (a chain one stage short) is caught by ``logic_bench``.
+   * - R5-3
+     - Supply ramp with PD tied low: the biases follow VGP, which falls from VDD over about
+       5 us after power-up, and VH climbs through VL with TRI between them. The comparators
+       chattered at about 18 MHz for 0.5 us, and READY counted the chatter and rose 4 us
+       before the carrier settled.
+     - serious
+     - Open. A detector that held the latch until VH passed about half of VDD removed the
+       chatter at tt and ff_hot (READY 8 us after settling) but stopped the transient at
+       ss_cold, and its floating input broke the power-down operating point at ss. It was taken
+       out, and the row stands in the open list.
+     - ``por`` (1 us ramp, PD low): POR_MARGIN_RESULT
+   * - R5-4
+     - A 10 ms supply ramp cannot be simulated whole in CI. On such a ramp the carrier runs
+       at the reset's trip while READY counts, so a trip too low would let READY rise on a
+       carrier that is off frequency.
+     - moderate
+     - ``nr_por`` trips on a bandgap-style comparison near 1.46 V with 50 to 210 mV of
+       hysteresis. ``por`` runs the cell alone on a 10 ms ramp for its trip and then the whole
+       macro at a steady supply at that trip.
+     - ``por``: TRIP_RESULT
+   * - R5-5
+     - With ``nr_por`` in the macro, the power-down operating point at ss (27 C and -40 C)
+       failed to converge in some runs: the PNP bases of ``nr_por`` floated in power-down.
+     - moderate
+     - The PNP bases go to VDD in power-down.
+     - Every whole-macro bench at ss_cold runs; ``pd_current`` PD_RESULT.
+   * - R5-6
+     - The wake check passed a clock that had not started: with no edge from 15 to 22.8 us,
+       no period began in the judged window.
+     - moderate
+     - The wait from 10 us after wake-up to the first edge counts as a period.
+     - Test ``test_settle_error_of_a_clock_that_starts_late``; ``wake``: WAKE_RESULT.

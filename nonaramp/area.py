@@ -12,7 +12,9 @@ import re
 import sys
 
 ROUTING_ALLOWANCE = 2.0
-DEVICE = re.compile(r"^X\S+\s.*?(sky130_fd_pr__\w+)\s+(.*)$")
+DEVICE = re.compile(r"^X\S+\s.*?(sky130_fd_pr__\w+)\s*(.*)$")
+# Fixed-size devices of the kit: the drawn cell's side in um, from the kit's GDS
+FIXED = {"sky130_fd_pr__pnp_05v5_W0p68L0p68": 3.98}
 PARAMETER = re.compile(r"\b([WLwl])\s*=\s*([0-9.eE+-]+)")
 
 
@@ -35,6 +37,9 @@ def netlist_area(path):
     for line in text.splitlines():
         match = DEVICE.match(line)
         if not match:
+            continue
+        if match.group(1) in FIXED:
+            total += FIXED[match.group(1)] ** 2
             continue
         sizes = {key.upper(): float(value) for key, value in PARAMETER.findall(match.group(2))}
         if "W" not in sizes or "L" not in sizes:

@@ -1,6 +1,7 @@
-"""Datasheet plot of the ramp at its turnarounds, from the tri.txt that a glitch run writes.
+"""Datasheet plots from the waveforms that whole-macro runs write.
 
-    python3 -m nonaramp.plots RUN_FOLDER OUTPUT.png "caption"
+    python3 -m nonaramp.plots turnaround RUN_FOLDER OUTPUT.png "caption"   (tri.txt of glitch)
+    python3 -m nonaramp.plots wake RUN_FOLDER OUTPUT.png "caption"         (clk.txt, ready.txt of wake)
 """
 import os
 import sys
@@ -39,11 +40,33 @@ def turnaround_plot(folder, output, caption):
     figure.savefig(output, dpi=80)
 
 
+def wake_plot(folder, output, caption, wake_time=5e-6):
+    time, (clock,) = load_wrdata(os.path.join(folder, "clk.txt"))
+    ready_time, (ready,) = load_wrdata(os.path.join(folder, "ready.txt"))
+    level = 0.5 * (clock.max() + clock.min())
+    ready_at = crossings(ready_time, ready, level, True)
+    figure, axis = plt.subplots(figsize=(8, 2.8))
+    axis.plot(time * 1e6, clock, linewidth=0.8, label="CLK")
+    axis.plot(ready_time * 1e6, ready + 2.2, linewidth=1.2, label="READY (offset 2.2 V)")
+    axis.axvline(wake_time * 1e6, color="grey", linestyle=":", linewidth=1)
+    axis.text(wake_time * 1e6, 4.3, " PD falls", fontsize=8, va="top")
+    if len(ready_at):
+        axis.text(ready_at[0] * 1e6, 4.3, f" READY at {(ready_at[0] - wake_time) * 1e6:.1f} us", fontsize=8, va="top")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_ylim(-0.2, 4.4)
+    axis.legend(loc="lower right", fontsize=8)
+    axis.set_title(caption, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
 def main(argv):
-    if len(argv) != 4:
+    plots = {"turnaround": turnaround_plot, "wake": wake_plot}
+    if len(argv) != 5 or argv[1] not in plots:
         print(__doc__, file=sys.stderr)
         return 2
-    turnaround_plot(*argv[1:])
+    plots[argv[1]](*argv[2:])
     return 0
 
 

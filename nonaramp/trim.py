@@ -112,7 +112,7 @@ class Simulator:
                            if not line.lower().startswith((".temp", ".param vdd"))]
         self.count = 0
 
-    def deck_text(self, bench, code, vdd, temp):
+    def deck_text(self, bench, code, vdd, temp, params=None):
         with open(os.path.join(self.root, "benches", bench + ".sp")) as handle:
             deck = handle.read().replace("$ROOT", self.root).splitlines()
         body = []
@@ -120,17 +120,20 @@ class Simulator:
             if line.startswith(".param code="):
                 line = re.sub(r"code=\S+", f"code={code}", line)
             body.append(line)
+        extra = [f".param {name}={value:.9g}" for name, value in (params or {}).items()]
         return "\n".join([f"* {bench} run: code {code}, {vdd} V, {temp} C", *self.header,
-                          f".temp {temp}", f".param vdd={vdd}", f".include {self.netlist}", *body]) + "\n"
+                          f".temp {temp}", f".param vdd={vdd}", *extra, f".include {self.netlist}",
+                          *body]) + "\n"
 
-    def run(self, bench, code, vdd, temp):
-        """Simulate one deck in the run folder and return the figures it printed."""
+    def run(self, bench, code, vdd, temp, params=None, folder=None):
+        """Simulate one deck in the run folder (or the given one) and return the figures it printed."""
         self.count += 1
-        name = os.path.join(self.folder, f"{bench}_{self.count:02d}")
+        folder = folder or self.folder
+        name = os.path.join(folder, f"{bench}_{self.count:02d}")
         with open(name + ".sp", "w") as handle:
-            handle.write(self.deck_text(bench, code, vdd, temp))
+            handle.write(self.deck_text(bench, code, vdd, temp, params))
         result = subprocess.run(["ngspice", "-b", name + ".sp"], capture_output=True, text=True,
-                                cwd=self.folder, timeout=1200)
+                                cwd=folder, timeout=1200)
         with open(name + ".log", "w") as handle:
             handle.write(result.stdout + result.stderr)
         if result.returncode != 0:

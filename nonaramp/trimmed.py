@@ -11,7 +11,7 @@ lowest, and prints the worst of the three.
 """
 import sys
 
-from . import post
+from . import cosim, post
 from .trim import CODES, Simulator, TrimError, corner_environment, search
 from .waveform import MeasureError
 
@@ -60,9 +60,11 @@ def main(argv):
         if bench == "iref_loop":
             iref_loop(sim, code, env["vdd"], env["temp"])
         else:
+            if bench == "wake":
+                cosim.build(env["folder"])
             sim.run(bench, code, env["vdd"], env["temp"])
             {"glitch": post.glitch, "wake": post.wake}[bench](env["folder"])
-    except (TrimError, MeasureError) as error:
+    except (TrimError, MeasureError, cosim.CosimError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

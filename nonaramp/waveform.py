@@ -48,7 +48,11 @@ def settle_error_pct(time, clock, level, wake, after=10e-6):
     judged = periods[starts >= wake + after]
     if len(judged) < 2:
         raise MeasureError("fewer than two periods start after the settling time")
-    return float(np.max(np.abs(judged / final - 1.0)) * 100.0), final
+    # A clock that has not started by then fails too: the wait for its first edge counts as
+    # a period that begins at the settling time.
+    waited = edges[edges >= wake + after][0] - (wake + after)
+    worst = max(np.max(np.abs(judged / final - 1.0)), waited / final - 1.0)
+    return float(worst * 100.0), final
 
 
 def turnaround_departure(time, ramp, share=0.6):
@@ -121,3 +125,31 @@ def step_agreement(periods, reference):
     single = float(np.max(np.abs(periods / mean_reference - 1.0)) * 100.0)
     frequency = float((mean_reference / periods.mean() - 1.0) * 100.0)
     return single, frequency
+
+
+def settled_from(time, clock, level, within_pct=2.0):
+    """Start of the first period from which every period lies within within_pct of the last.
+
+    Returns (start time, last period). A record whose last three periods disagree by more
+    than that has not settled and fails.
+    """
+    edges = crossings(time, clock, level, rising=True)
+    periods = np.diff(edges)
+    if len(periods) < 4:
+        raise MeasureError(f"only {len(periods)} clock periods in the record")
+    final = periods[-1]
+    outside = np.nonzero(np.abs(periods / final - 1.0) * 100.0 > within_pct)[0]
+    first = 0 if len(outside) == 0 else outside[-1] + 1
+    if first > len(periods) - 3:
+        raise MeasureError("the clock has not settled by the end of the record")
+    return float(edges[first]), float(final)
+
+
+def first_rise(time, signal, level):
+    """Time of the first rising crossing of level; a signal that never rises fails."""
+    rises = crossings(time, signal, level, rising=True)
+    if len(rises) == 0:
+        raise MeasureError(f"the signal never rises through {level:g}")
+    if signal[0] > level:
+        raise MeasureError("the signal starts above the level")
+    return float(rises[0])

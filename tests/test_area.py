@@ -33,3 +33,10 @@ def test_device_without_size_fails(tmp_path):
 def test_unknown_device_fails():
     with pytest.raises(ValueError):
         footprint("sky130_fd_pr__npn_05v5", 1, 1)
+
+
+def test_fixed_pnp_counts_at_its_cell(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(NETLIST + "XQ1 VSS B E sky130_fd_pr__pnp_05v5_W0p68L0p68 m=1 mult=1\n"
+                    "XQ2 VSS B E sky130_fd_pr__pnp_05v5_W0p68L0p68 m=1 mult=1\n")
+    assert netlist_area(path) == pytest.approx(4.8 * 2.2 + 1.8 * 12.5 + 11.5 * 21.5 + 2 * 3.98 ** 2)

@@ -1,6 +1,8 @@
 import numpy as np
 import pytest
 
+from nonaramp import waveform
+
 from nonaramp.waveform import (MeasureError, clock_periods, crossings, load_wrdata, settle_error_pct,
                                step_agreement, turnaround_departure)
 
@@ -133,3 +135,65 @@ def test_step_agreement_sign_follows_frequency(scale, sign):
 def test_step_agreement_needs_periods():
     with pytest.raises(MeasureError):
         step_agreement([4e-6], [4e-6] * 5)
+
+
+# SETTLING AND READY
+
+def start_up_clock(first_periods, settled_period=4e-6, count=10, step=1e-9):
+    """A square clock whose first periods are given and whose later ones are settled."""
+    periods = list(first_periods) + [settled_period] * count
+    edges = np.concatenate([[1e-6], 1e-6 + np.cumsum(periods)])
+    time = np.arange(0, edges[-1] + 1e-6, step * 10)
+    phase = np.searchsorted(edges, time, side="right")
+    high = np.zeros_like(time)
+    for k in range(len(edges) - 1):
+        inside = (time >= edges[k]) & (time < edges[k] + 0.5 * (edges[k + 1] - edges[k]))
+        high[inside] = 1.8
+    return time, high, edges, phase
+
+
+@pytest.mark.parametrize("first", [[4.4e-6, 4.1e-6], [3.6e-6, 3.9e-6]])
+def test_settled_from_long_and_short_first_periods(first):
+    time, clock, edges, _ = start_up_clock(first)
+    start, final = waveform.settled_from(time, clock, 0.9)
+    assert final == pytest.approx(4e-6, rel=1e-3)
+    # the second period is 2.5% off, so settling starts with the third
+    assert start == pytest.approx(edges[2], abs=20e-9)
+
+
+def test_settled_from_already_settled():
+    time, clock, edges, _ = start_up_clock([4.05e-6])
+    start, _ = waveform.settled_from(time, clock, 0.9)
+    assert start == pytest.approx(edges[0], abs=20e-9)
+
+
+def test_settled_from_unsettled_fails():
+    # the last period in the record is 5% longer than the ones before it
+    time, clock, _, _ = start_up_clock([4e-6] * 6, settled_period=4.2e-6, count=2)
+    with pytest.raises(waveform.MeasureError):
+        waveform.settled_from(time, clock, 0.9)
+    time, clock, _, _ = start_up_clock([], count=2)
+    with pytest.raises(waveform.MeasureError):
+        waveform.settled_from(time, clock, 0.9)
+
+
+def test_first_rise():
+    time = np.linspace(0, 10e-6, 1001)
+    signal = np.where(time > 6e-6, 1.8, 0.0)
+    assert waveform.first_rise(time, signal, 0.9) == pytest.approx(6e-6, abs=20e-9)
+    with pytest.raises(waveform.MeasureError):
+        waveform.first_rise(time, 0 * signal, 0.9)
+    with pytest.raises(waveform.MeasureError):
+        waveform.first_rise(time, 1.8 - signal, 0.9)
+
+
+def test_settle_error_of_a_clock_that_starts_late():
+    # settled 4 us periods, but the first edge comes 7 us after the settling time
+    edges = 22e-6 + 4e-6 * np.arange(6)
+    time = np.arange(0, edges[-1] + 1e-6, 1e-9)
+    clock = np.zeros_like(time)
+    for start in edges[:-1]:
+        clock[(time >= start) & (time < start + 2e-6)] = 1.8
+    error, final = settle_error_pct(time, clock, 0.9, wake=5e-6, after=10e-6)
+    assert final == pytest.approx(4e-6, rel=1e-3)
+    assert error == pytest.approx(75.0, abs=0.1)

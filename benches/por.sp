@@ -1,0 +1,27 @@
+* por: supply ramp with PD tied low, READY from nr_ctrl through d_cosim against the carrier
+.include $ROOT/spice/nonaramp.spice
+.include $ROOT/benches/trim_pins.spice
+.include $ROOT/benches/loads.spice
+.include $ROOT/benches/ctrl_cosim.spice
+.param code=97 t_ramp=1u
+
+* SUPPLY, RAMPED FROM ZERO
+vsup vsup 0 pwl(0 0 {t_ramp} {vdd})
+rsup vsup vdd 0.5
+
+* MACRO, PD TIED LOW THROUGH 1 KOHM
+xdut vdd 0 pd t0 t1 t2 t3 t4 t5 t6 t7 tri clk clkb resetb nonaramp
+vpd pd_s 0 0
+rpd pd_s pd 1k
+
+.option trtol=1
+
+.control
+set num_threads=1
+save v(clk) v(ready) v(resetb) v(vdd)
+tran 20n 40u 0 20n
+wrdata clk.txt v(clk)
+wrdata ready.txt v(ready)
+wrdata resetb.txt v(resetb)
+.endc
+.end

@@ -18,6 +18,10 @@ VDD ─┬─ nr_ladder ─ VH_R ─ nr_fol_n ─ RC ─ VH ──────�
      │                                    ▼        ▼      ▼                  ├ nr_latch ─ 4 drive lines ─► nr_core
      ├─ nr_r5 (R_hp, R_gp, ganged trim) ─ NODE ◄─ nr_core ─ TRI ─► nr_cmp_p ── S ─┘        └─ CLK, CLKB
      └─ nr_bias (from VGP: VCP, VCN, comparator and follower currents)
+
+PD ─┬─► every analog block and nr_por
+    ├─► nr_por ─ RESETB ─┐
+    └────────────────────┴─► nr_ctrl (RTL) ─► READY ◄─ counts CLK
 ```
 
 ## Pins
@@ -29,10 +33,13 @@ VDD ─┬─ nr_ladder ─ VH_R ─ nr_fol_n ─ RC ─ VH ──────�
 | TRIM0 to TRIM7 | in | Frequency trim code, static, TRIM7 the MSB. The default code 97 gives about 250 kHz at typical |
 | TRI | out | Triangle carrier, the ramp node itself. Load up to 0.2 pF and two comparator inputs |
 | CLK, CLKB | out | Clock and its complement, rail to rail, 50 fF and one inverter each. CLK is high while TRI rises |
+| READY | out | Carrier valid after wake-up, from `nr_ctrl`. Rises on the fourth CLK rise after PD falls and the power-on reset ends, falls at once when PD rises |
 
-READY (carrier valid after wake-up) is not built yet. When it is, it must be cleared by a
-power-on reset inside `nr_ctrl` as well as by PD, because a user may tie PD low and then the
-READY flip-flops would power up in an arbitrary state.
+READY is cleared by PD and by RESETB, the output of the power-on reset `nr_por`, because a user
+may tie PD low.
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the electrical characteristics over
+the three corners, how to trim, the untrimmed spread, power-down, area and what is not met.
 
 ## Results
 
@@ -113,8 +120,9 @@ prints that list.
 The project needs the `signoff` command, which is the project's sign-off: only a last line of
 SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the open list in
 `signoff/pending`. It also needs ngspice, xschem, Magic, Netgen, KLayout (with its Python
-module) and the sky130A kit under PDK_ROOT, and Python with numpy, pytest and matplotlib
-(`pip install -r requirements.txt`).
+module), Icarus Verilog (with ngspice's d_cosim support for Icarus), Yosys, the stock OpenROAD
+flow under FLOW_HOME and the sky130A kit under PDK_ROOT, and Python with numpy, pytest and
+matplotlib (`pip install -r requirements.txt`).
 
 | Command | What it does |
 |---|---|
@@ -122,6 +130,10 @@ module) and the sky130A kit under PDK_ROOT, and Python with numpy, pytest and ma
 | `make layout` | Draws `nr_core` with the Magic script `layout/nr_core.tcl` into `build/layout/nr_core.gds` |
 | `make layout_png` | Writes `doc/nr_core_layout.png` from that GDS with KLayout's Python module |
 | `make plots` | Writes `doc/turnaround_tt.png` from a glitch run at typical |
+| `make wake_plot` | Writes `doc/wake_ready.png` from a wake run at typical, READY through d_cosim |
+| `make sweep_plots` | Trimmed frequency against temperature at each process and frequency against code, `doc/freq_temp.png` and `doc/freq_code.png` (about 10 minutes) |
+| `make spectrum_plot` | The model's carrier spectrum at typical, `doc/spectrum_tt.png` |
+| `make jitter_check` | Outside CI: the ramp current noise injected on TRI as a seeded random current in a whole-macro transient, against the model's figure for the same noise |
 | `make crossings` | The crossing runs outside CI (about half an hour on 8 cores), written to `doc/crossings.md` |
 | `make test` | Netlists and draws everything from source, runs the Python tests, then `signoff run` on every configuration in `signoff/`, side by side |
 
@@ -134,10 +146,12 @@ recorded under `build/trim_search`.
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells, one xschem schematic each, netlisted by `make` into `build/sch/` |
-| `spice/` | The top level `nonaramp`, a hand-written subcircuit |
+| `spice/` | The top level `nonaramp` and the ramp generator `nr_ramp` below it, hand-written subcircuits |
+| `rtl/` | `nr_ctrl`, the READY logic in SystemVerilog |
+| `flow/` | The script, configuration and constraints that take `nr_ctrl` through the stock OpenROAD flow |
 | `layout/` | The Magic script that draws `nr_core`, and the script that plots its GDS |
 | `benches/` | ngspice decks, one a bench |
-| `nonaramp/` | Python: waveform measurements, the trim search, the runs at the trimmed code, the crossed films, the core bench, the crossing runs and the area estimate |
+| `nonaramp/` | Python: the oscillator model and its bench, waveform measurements, the trim search, the runs at the trimmed code, the crossed films, the core bench, the reset and logic benches, the flow bench, the crossing runs, the datasheet sweeps and the area estimate |
 | `signoff/` | The sign-off configurations (`nonaramp` of kind models, `nr_core` of kind analog), the locked limits and the open items |
 | `doc/` | Design review table, design failures, crossing runs, plots |
-| `tests/` | Tests of the measurement and search code; `tests/faults/` holds the planted faults |
+| `tests/` | Tests of the model, measurement, search and report code, the RTL benches in `tests/logic/`, and the planted faults in `tests/faults/` |

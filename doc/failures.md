@@ -151,3 +151,57 @@ runs at the corner named, on the schematic unless an entry says the core was ext
 - **TRI carries about 210 fF of metal 4 to metal 3 inside the capacitor as extracted.** The top
   plate shields this in silicon. It lowers the extracted frequency at a given code by about 4%,
   which the trim absorbs, and it makes the extracted turnaround about 4% optimistic.
+
+## Model and jitter
+
+- **DC sweeps of the ramp generator needed gmin stepping at every point.** A sweep of TRI with
+  the loop open at the latch took about a second a point, so 550 points took minutes. The
+  model's ramp run sweeps TRI up and down in a slow transient in each switch state instead:
+  half the sum of the two currents at a voltage is the ramp current and half their difference
+  over the slope is the capacitance (5.73 pF at tt with the extracted core).
+- **Comparator noise integrated over the first stage alone.** The first stage, whose clamp
+  resistor keeps it linear, has a 45 MHz bandwidth, and its input noise read 250 uV rms at tt.
+  The comparator's two stages sit balanced and linear with TRI at the threshold, and their
+  output gives 180 uV over the 18 MHz that the pair of stages passes. The model takes the
+  second stage's output.
+- **Phase windows summed as amplitudes.** The first estimate added the charge and discharge
+  phases' current jitter as if fully correlated at every frequency, 3.5 ns at tt. White noise in
+  two disjoint windows does not add that way even when one source feeds both. The model now
+  treats the ramp current noise as one source seen through the two phase windows, which holds
+  for the shared reference and reads high for the devices of one phase: 2.55 ns at tt.
+- **Window terms on the .noise grid.** The weights swing with a period of 1/T in frequency, far
+  finer than 20 points a decade above 100 kHz, so they aliased. The densities are interpolated
+  onto a grid of 1/(32 T) steps before the weights are applied.
+- **First jitter estimate over the limit.** With the reference OTA of the third revision the
+  model gives 2.89, 2.75 and 2.67 ns at tt, ss_cold and ff_hot (`signoff sim` of the model
+  bench on the working tree of 2026-12-23, core extracted, rest schematic). The ramp current
+  term is 2.5 ns: the OTA's two tail devices, one at each source of the degenerated input pair,
+  make about two thirds of the ramp current noise from 10 to 100 kHz, and the loop passes it
+  up to its 1 MHz bandwidth.
+- **OTA tails made the current noise.** The tails moved to the midpoint of the source resistors,
+  one pair whose noise is common mode, and the Miller capacitor grew to 12.8 pF with the pair's
+  gain, so the crossover stays near 300 kHz. On its own the smaller tail left the first stage
+  too slow at wake-up (VGP settled at 19.9 us in one attempt), so two small auxiliary pairs
+  with a 1:20 width ratio take their tail current once the inputs are 0.15 V apart. A resistor
+  and capacitor filter on the output stage's bias gate was tried and dropped: its resistor's
+  own noise replaced what it removed. The jitter estimate is now about 1.5 ns at every corner,
+  and the core's NMOS mirror units set most of what remains.
+- **READY on chatter after power-up.** With PD tied low and a 1 us supply ramp, VGP falls from
+  VDD over about 5 us, every bias follows it, and VH climbed through VL while TRI sat between
+  them. The comparators chattered for 0.5 us, READY counted the chatter and rose 4 us before
+  the carrier settled. A detector that held the latch until VH passed about half of VDD
+  (`nr_start`) put READY 8 us after settling at tt and ff_hot, but at ss_cold the transient
+  stopped with a time step too small just after the latch was released, and the detector's
+  input, VH, floated in power-down and broke the operating point at ss. It was removed; the
+  row is open.
+- **Power-down operating point at ss.** With `nr_por` added, the op in power-down failed at ss
+  in some runs: the PNP bases of the reset cell were left floating. The bases go to VDD in
+  power-down.
+- **The osc deck could resume for ever.** When a transient stopped short of 24 us, the loop that
+  resumes it each microsecond never ended. It now gives up after twelve passes, and the
+  measures then fail.
+- **A random source that did not move.** In the jitter check a trrandom current with a 50 ns
+  step held one value for the whole run when the transient's maximum step was 20 ns, and the
+  clock showed no jitter. A 40 ns step, a whole number of maximum steps, gives the expected
+  random walk. The header's `.option seed` is the one that ngspice keeps, so the check replaces
+  it for each seed rather than adding a second.

@@ -1,0 +1,238 @@
+# Nonaramp datasheet (draft)
+
+Nonaramp is a hard macro on SKY130 1.8 V devices that makes the 250 kHz triangle carrier TRI
+and the square clock CLK for the modulator of a filterless class-D receiver amplifier. It is a
+current-mode relaxation oscillator. A current proportional to VDD charges and discharges a 5 pF
+MIM capacitor between VL = VDD/4 and VH = 3VDD/4, so the carrier's peak-to-peak is VDD/2 and
+tracks the supply while the frequency does not.
+
+Each charge switch has an anti-phase twin that steers the same current into VMID, a node held at
+mid-ramp. The cascode mirrors stay in saturation through every turnaround and the channel charge
+of the pair cancels, so the ramp turns without a step. An eight-bit trim code sets the
+frequency once per part at 27 C and 1.8 V and is then held. A small logic block raises READY
+once the carrier has settled after power-down or power-up.
+
+Cells marked **[final CI]** are filled from the final CI run.
+
+## Block diagram
+
+```
+VDD ─┬─ nr_ladder ─ VH_R ─ nr_fol_n ─ RC ─ VH ──────────────────┐
+     │              VM_R ─┬ nr_fol_mid ─ VMID ────────────┐       │
+     │                    └ nr_ota ─ VGP ─┐               │       ▼
+     │              VL_R ─ nr_fol_p ─ RC ─ VL ─────┐      │   nr_cmp_n ── R ─┐
+     │                                    ▼        ▼      ▼                  ├ nr_latch ─ 4 drive lines ─► nr_core
+     ├─ nr_r5 (R_hp, R_gp, ganged trim) ─ NODE ◄─ nr_core ─ TRI ─► nr_cmp_p ── S ─┘        └─ CLK, CLKB
+     └─ nr_bias (from VGP: VCP, VCN, comparator and follower currents)
+
+PD ──┬──────────────────────────────► every analog block above and nr_por
+     ├─► nr_por ─── RESETB ───┐
+     └────────────────────────┴─► nr_ctrl ──► READY
+CLK (nr_latch) ───────────────────► nr_ctrl
+```
+
+The analog blocks are xschem leaf cells under a hand-written SPICE top level. `nr_core` (the
+mirrors, switch pairs and ramp capacitor) is drawn in Magic and simulated from its extracted
+layout. `nr_ctrl` is SystemVerilog through the stock OpenROAD flow on sky130hd, and `nr_por` is a
+transistor cell.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, shared with the bridge |
+| PD | in | Power-down, active high. Stops the ramp and holds every output at a defined level |
+| TRIM0 to TRIM7 | in | Frequency trim code, static, TRIM7 the MSB. The default code 97 gives about 250 kHz at typical |
+| TRI | out | Triangle carrier, the ramp node itself. Load up to 0.2 pF and two comparator inputs |
+| CLK, CLKB | out | Clock and its complement, rail to rail, 50 fF and one inverter each. CLK is high while TRI rises |
+| READY | out | Carrier valid after wake-up, cleared at once by PD or by the power-on reset |
+
+One internal signal crosses between blocks that a user may need to know about:
+
+| Signal | From | To | Description |
+|---|---|---|---|
+| RESETB | `nr_por` | `nr_ctrl` | Power-on reset, active low. Held low while VDD is below its release level and in power-down |
+
+READY is cleared by RESETB as well as by PD because a user may tie PD low, and the READY
+flip-flops would then power up in an arbitrary state.
+
+## Operation
+
+Once PD falls, CLK rises at once because the latch starts in its charge state. The first charge
+phase starts from VSS and so lasts longer than the settled ones. `nr_ctrl` counts CLK rises from
+the end of its clear (PD low and RESETB high) and asserts READY on the fourth, which is at least
+three periods later (11.65 us at 257.5 kHz, the fastest trimmed clock). The carrier's
+specification allows 2% of period error from 10 us after wake-up.
+
+![Ramp at its turnarounds](turnaround_tt.png)
+
+The ramp at typical and the trimmed code, with the extracted core and the other blocks from
+their schematics (`make plots`). Each turnaround is a clean corner.
+
+## Trim
+
+The code is found at 27 C and 1.8 V and then held over supply and temperature. R_hp in the
+reference leg grows by one unit per code, with R_hp(code)/R_hp(97) = (134 + code)/231, and the
+frequency moves as 1/R_hp. The search runs as follows:
+
+- Measure the clock at code 97.
+- Predict the code that brings the clock to 250.5 kHz (0.2% above centre, so that both
+  temperature ends sit near 250 kHz) and measure there. Repeat until the prediction lands on a
+  code already measured.
+- Step to the neighbouring code until two adjacent codes bracket 250.5 kHz, and keep the
+  nearer one.
+
+In simulation the search took two or three measurements at each corner. It stops with an error
+after eight.
+
+| Corner | Untrimmed at 27 C, 1.8 V (kHz) | Code | Trimmed at 27 C, 1.8 V (kHz) |
+|---|---|---|---|
+| tt | 251.01 | 97 | 251.01 |
+| ss_cold (ss, res and cap high) | 211.35 | 61 | 250.06 |
+| ff_hot (ff, res and cap low) | 314.44 | 156 | 250.88 |
+| films crossed at three sigma, tt | **[final CI]** | **[final CI]** | 249.98 |
+| films crossed at three sigma, ss_cold | **[final CI]** | **[final CI]** | 250.57 |
+| films crossed at three sigma, ff_hot | **[final CI]** | **[final CI]** | 250.49 |
+
+The codes of the first three rows are those of the CI run below, and their frequencies are
+printed by `make sweep_plots` from the same search record. The crossed rows come from the
+`trim_crossed` bench of the CI run. With the films crossed at the kit's full corner values the
+search finds codes 11, 44, 155 and 222 (crossing runs).
+
+![Frequency against trim code](freq_code.png)
+
+The clock at nine codes at tt (`make sweep_plots`). The curve is the reference current of the
+`trimstep` DC sweep at every code, scaled to the clock at code 97, and the clock departs from it
+by at most 0.40%. Code 0 gives 430.75 kHz and code 255 gives 149.58 kHz.
+
+## Electrical characteristics
+
+The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot
+(ff, 1.98 V, 85 C, res and cap low). Min and max are the worst over the three corners and typ is
+tt. Runs are named as follows:
+
+- CI: `signoff run signoff/nonaramp.toml` in the CI run of commit 2596c9d.
+- sweeps: `make sweep_plots`, one nominal run a point.
+- spectrum: `make spectrum_plot`.
+- crossings: `make crossings`, recorded in the document Crossing runs.
+
+In every run `nr_core` is simulated from its extracted layout (capacitance only) and every other
+block from its schematic with estimated wire loads (source "mixed" below). Duty and amplitude
+include 30 fixed-seed mismatch samples at each corner.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Frequency, untrimmed | code 97, tt | | 251.01 | | kHz | mixed | CI |
+| Frequency, untrimmed | code 97, each corner | 210.55 | | 313.94 | kHz | mixed | CI |
+| Frequency after trim | corner temperature, 1.62 to 1.98 V | 249.11 | 251.01 | 251.45 | kHz | mixed | CI |
+| Frequency after trim | -40 to 85 C, 1.62 to 1.98 V, tt, ss and ff processes | 247.75 | | 251.48 | kHz | mixed | sweeps |
+| Frequency move over supply | trimmed, 1.62 to 1.98 V | | | 0.425 | % | mixed | CI |
+| Largest trim step | all 256 codes | | | 0.743 | % | schematic | CI |
+| Duty cycle | untrimmed, 30 samples | 49.411 | 50.04 | 50.594 | % | mixed | CI |
+| Peak-to-peak over VDD | untrimmed, 30 samples | 0.49955 | 0.5044 | 0.50962 | | mixed | CI (typ: sweeps) |
+| Departure at turnaround | trimmed code | | | 2.2146 | mV | mixed | CI |
+| Period jitter | from .noise, trimmed code | | **[final CI]** | **[final CI]** | ns rms | model | CI |
+| Model frequency against transistors | trimmed code | | **[final CI]** | **[final CI]** | % | model | CI |
+| Period error after wake-up | every period from 10 us | | | 0.0009 | % | mixed | CI |
+| READY after PD falls | | **[final CI]** | **[final CI]** | **[final CI]** | us | mixed | wake deck |
+| Supply current | tt | | 53.115 | | uA | mixed | CI |
+| Power-down current | PD high, tt | | 7.476 | | nA | mixed | CI |
+| Phase margin, reference loop | codes 0, 255 and trimmed | 68.26 | | | deg | mixed | CI |
+| Phase margin, VH, VL and VMID followers | | 70.20 | | | deg | schematic | CI |
+| RESETB release, VDD rising | 1 us and 10 ms ramps | **[final CI]** | **[final CI]** | **[final CI]** | V | schematic | por bench |
+| RESETB hold, VDD falling | 1 us and 10 ms ramps | **[final CI]** | **[final CI]** | **[final CI]** | V | schematic | por bench |
+| `nr_por` supply current | 1.8 V | | **[final CI]** | **[final CI]** | uA | schematic | por bench |
+
+The typical duty is the mean of the 30 samples at tt. The typical amplitude is the nominal tt
+run at code 97 of the sweeps. The supply current row binds at typical alone, and the crossing
+runs read up to 66.4 uA at ff, 1.98 V, -40 C. `nr_por` is designed to release between 1.30 and
+1.58 V at every corner, with at least 40 mV of hysteresis and a hold level above 1.15 V.
+
+![Trimmed frequency against temperature](freq_temp.png)
+
+The trimmed clock of each process from -40 to 85 C at 1.62, 1.8 and 1.98 V (`make
+sweep_plots`). Over temperature at 1.8 V it moves by 0.49% (tt), 0.82% (ss) and 0.91% (ff, with
+the point below). The ff point at 85 C and 1.8 V (251.48 kHz, duty 50.29%) sits off its
+neighbours. The osc bench times the
+first period after 10 us at a 20 ns maximum step, and a copy of the same deck at a 2 ns step
+reads 250.15 kHz there, as do the later periods of a 60 us run at 20 ns.
+
+## Untrimmed frequency spread
+
+The untrimmed clock at code 97 spreads as follows:
+
+- At the three corners it runs from 210.55 kHz (ss_cold) to 313.94 kHz (ff_hot) (CI).
+- With the two resistor films crossed at three sigma of the kit's process statistics, it runs
+  from **[final CI]** to **[final CI]** (`trim_crossed`, CI).
+- Over the full crossings of process, supply, temperature and passives it runs from 193.0 kHz
+  (ff, 1.98 V, 85 C, res and cap high) to 343.1 kHz (ss, 1.62 V, -40 C, res and cap low)
+  (crossings).
+
+The trim covers R_hp from 0.58 to 1.68 of its default. With the films at the kit's full corner
+values the trimmed part reads 243.3 to 249.6 kHz (crossings), inside the limit but not required.
+
+## Power-down
+
+With PD high the ramp stops and the outputs are held:
+
+| Output | Level in power-down |
+|---|---|
+| TRI | VSS |
+| CLK | low |
+| CLKB | high |
+| READY | low |
+| RESETB (internal) | low |
+
+The ladder footer, both R5 legs, the OTA bias leg and every mirror are cut, and each gate goes to
+the rail that turns its device off. The macro draws 7.476 nA at tt (CI) without `nr_por`, whose
+own power-down current is **[final CI]**. When PD falls the clock starts at once, and READY
+follows as described under Operation.
+
+![Wake-up and READY](wake_ready.png)
+
+**[final CI]** This plot is written from the whole-macro wake deck with `nr_ctrl`, which is not
+run yet.
+
+## Carrier spectrum
+
+![Carrier spectrum at typical](spectrum_tt.png)
+
+The harmonics of TRI and CLK from the model at tt and the trimmed code (`make spectrum_plot`).
+The model rounds the triangle's corners and the clock's edges over the 0.36 ns in which the
+switch pairs hand over in the delay block run. It holds no noise, so the plot shows the harmonic
+content alone.
+
+| Signal | Fundamental | Second | Third |
+|---|---|---|---|
+| TRI | 0.368 V peak (-11.7 dBV) | -67.6 dBc | -19.1 dBc |
+| CLK | 1.146 V peak (-1.8 dBV) | -61.5 dBc | -9.5 dBc |
+
+The even harmonics come from the duty's departure from 50% (50.02% in the model).
+
+## Area
+
+The drawn core `nr_core` is 7,256 um2. The rest of the macro is not drawn. As an estimate only,
+the device areas of the other blocks' schematics (40,610 um2) with an allowance of twice that
+area for spacing, wells and routing, plus the core, give about 88,500 um2 (0.09 mm2). That
+estimate leaves out `nr_ctrl` (**[final CI]** um2 from the flow) and `nr_por`
+(**[final CI]** um2).
+
+![Layout of nr_core](nr_core_layout.png)
+
+## Not met or not run
+
+- Period jitter is over its limit today. The spectrum run at tt printed 2.71 ns rms against the
+  specification's 2 ns, of which 2.55 ns comes from the ramp current noise, 0.78 ns from the
+  comparators and 0.44 ns from the thresholds. The figure is an estimate from .noise, because
+  ngspice has no periodic noise analysis, and no model in the kit gives poly resistors flicker
+  noise. The reference OTA is being redesigned to lower the current term. The same run put the
+  model's frequency 0.10% from the transistors.
+- `nr_ctrl` has passed its own benches and the flow, but READY is not yet a pin of the
+  top-level netlist, and the whole-macro wake deck does not carry it yet.
+- `nr_por` is in design, so the RESETB rows are empty.
+- Only `nr_core` is drawn and extracted. Every other block is simulated from its schematic with
+  estimated wire loads, and the macro area is an estimate.
+- The sweeps are single nominal runs with no mismatch, and the trimmed-frequency rows of CI are
+  nominal too.
+- The supply current exceeds 60 uA at one crossing (66.4 uA at ff, 1.98 V, -40 C). The
+  specification states that row at typical only.
