@@ -285,8 +285,9 @@ Review of the model, READY and its reset
 ----------------------------------------
 
 The model, the READY logic, its power-on reset and the changes that they brought were reviewed
-in the same way. Results in this table come from the CI run named at the top of this file
-unless a row says otherwise.
+in the same way. Results in this table come from ``signoff run signoff/nonaramp.toml`` in the CI
+run of commit b752d11 on 2026-12-23, with the same corners and the same mix of extracted core
+and schematic blocks. The rows above keep the results of their own run.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +308,7 @@ unless a row says otherwise.
        mode, with the Miller capacitor raised to 12.8 pF and the pair's gain with it so that the
        crossover stays near 300 kHz. Two small auxiliary pairs restore the slew rate at
        wake-up.
-     - ``model``: JITTER_RESULT
+     - ``model``: jitter estimate 1.4858, 1.4683 and 1.5115 ns at tt, ss_cold and ff_hot, met; reference loop margin 70.19 degrees at worst (ff_hot), met. ``fault_circuit_model`` (the VH filter capacitor on the wrong side of its resistor) fails ``jitter``: caught.
    * - R5-2
      - READY counted in CLK rises as the plan had it ("the third rise after PD falls") rises
        7.8 us after PD at 257.5 kHz, because the first rise comes as PD falls.
@@ -315,7 +316,7 @@ unless a row says otherwise.
      - READY on the fourth rise after the clear ends: at least three whole periods, 11.65 us
        at 257.5 kHz. The chain of four flip-flops fed with a constant one is its own release
        synchroniser.
-     - ``logic``: failures 0 over 186 checks, reset_unknown 0; ``wake``: READY_WAKE_RESULT.
+     - ``logic``: failures 0 over 186 checks, reset_unknown 0; ``wake``: READY 20.795 to 23.46 us after PD falls (``ready_delay``, own), met.
        ``fault_logic`` (a chain one stage short) is caught by ``logic_bench``.
    * - R5-3
      - Supply ramp with PD tied low: the biases follow VGP, which falls from VDD over about
@@ -327,7 +328,7 @@ unless a row says otherwise.
        chatter at tt and ff_hot (READY 8 us after settling) but stopped the transient at
        ss_cold, and its floating input broke the power-down operating point at ss. It was taken
        out, and the row stands in the open list.
-     - ``por`` (1 us ramp, PD low): POR_MARGIN_RESULT
+     - ``por`` (1 us ramp, PD low): ``ready_after_settling`` (own) -3.986 us at tt, -3.928 at ff_hot, +4.01 at ss_cold: open, in signoff/pending.
    * - R5-4
      - A 10 ms supply ramp cannot be simulated whole in CI. On such a ramp the carrier runs
        at the reset's trip while READY counts, so a trip too low would let READY rise on a
@@ -336,16 +337,16 @@ unless a row says otherwise.
      - ``nr_por`` trips on a bandgap-style comparison near 1.46 V with 50 to 210 mV of
        hysteresis. ``por`` runs the cell alone on a 10 ms ramp for its trip and then the whole
        macro at a steady supply at that trip.
-     - ``por``: TRIP_RESULT
+     - ``por``: rising trip 1.463 to 1.469 V on the 10 ms ramp, carrier period at the trip within 0.3629% of the settled one (``ready_at_trip``, own), met.
    * - R5-5
      - With ``nr_por`` in the macro, the power-down operating point at ss (27 C and -40 C)
        failed to converge in some runs: the PNP bases of ``nr_por`` floated in power-down.
      - moderate
      - The PNP bases go to VDD in power-down.
-     - Every whole-macro bench at ss_cold runs; ``pd_current`` PD_RESULT.
+     - Every whole-macro bench at ss_cold runs; ``pd_current`` 7.607 nA at tt, met.
    * - R5-6
      - The wake check passed a clock that had not started: with no edge from 15 to 22.8 us,
        no period began in the judged window.
      - moderate
      - The wait from 10 us after wake-up to the first edge counts as a period.
-     - Test ``test_settle_error_of_a_clock_that_starts_late``; ``wake``: WAKE_RESULT.
+     - Test ``test_settle_error_of_a_clock_that_starts_late``; ``wake``: 0.0306% at worst (ss_cold), met.

@@ -1,4 +1,4 @@
-# Nonaramp datasheet (draft)
+# Nonaramp datasheet
 
 Nonaramp is a hard macro on SKY130 1.8 V devices that makes the 250 kHz triangle carrier TRI
 and the square clock CLK for the modulator of a filterless class-D receiver amplifier. It is a
@@ -11,8 +11,6 @@ mid-ramp. The cascode mirrors stay in saturation through every turnaround and th
 of the pair cancels, so the ramp turns without a step. An eight-bit trim code sets the
 frequency once per part at 27 C and 1.8 V and is then held. A small logic block raises READY
 once the carrier has settled after power-down or power-up.
-
-Cells marked **[final CI]** are filled from the final CI run.
 
 ## Block diagram
 
@@ -87,21 +85,21 @@ after eight.
 
 | Corner | Untrimmed at 27 C, 1.8 V (kHz) | Code | Trimmed at 27 C, 1.8 V (kHz) |
 |---|---|---|---|
-| tt | 251.01 | 97 | 251.01 |
-| ss_cold (ss, res and cap high) | 211.35 | 61 | 250.06 |
-| ff_hot (ff, res and cap low) | 314.44 | 156 | 250.88 |
-| films crossed at three sigma, tt | **[final CI]** | **[final CI]** | 249.98 |
-| films crossed at three sigma, ss_cold | **[final CI]** | **[final CI]** | 250.57 |
-| films crossed at three sigma, ff_hot | **[final CI]** | **[final CI]** | 250.49 |
+| tt | 251.24 | 98 | 250.16 |
+| ss (res and cap high) | 211.54 | 61 | 250.27 |
+| ff (res and cap low) | 314.77 | 157 | 250.29 |
+| films crossed at three sigma, slow, tt | 198.59 | 49 | 250.26 |
+| films crossed at three sigma, slow, ss | 190.41 | 41 | 250.82 |
+| films crossed at three sigma, fast, ff | 332.50 | 173 | 250.72 |
 
-The codes of the first three rows are those of the CI run below, and their frequencies are
-printed by `make sweep_plots` from the same search record. The crossed rows come from the
-`trim_crossed` bench of the CI run. With the films crossed at the kit's full corner values the
-search finds codes 11, 44, 155 and 222 (crossing runs).
+Every row comes from the `trim` and `trim_crossed` benches of the CI run of commit b752d11.
+With the films crossed at the kit's full corner values the search found codes 11, 44, 155 and
+222 (crossing runs, made before the OTA change of b752d11).
 
 ![Frequency against trim code](freq_code.png)
 
-The clock at nine codes at tt (`make sweep_plots`). The curve is the reference current of the
+The clock at nine codes at tt (`make sweep_plots`, run on the working tree of 2026-12-23
+08:00 with the reference OTA of commit fb712a9; not run again after the OTA change). The curve is the reference current of the
 `trimstep` DC sweep at every code, scaled to the clock at code 97, and the clock departs from it
 by at most 0.40%. Code 0 gives 430.75 kHz and code 255 gives 149.58 kHz.
 
@@ -111,10 +109,11 @@ The corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap hi
 (ff, 1.98 V, 85 C, res and cap low). Min and max are the worst over the three corners and typ is
 tt. Runs are named as follows:
 
-- CI: `signoff run signoff/nonaramp.toml` in the CI run of commit 2596c9d.
-- sweeps: `make sweep_plots`, one nominal run a point.
-- spectrum: `make spectrum_plot`.
-- crossings: `make crossings`, recorded in the document Crossing runs.
+- CI: `signoff run signoff/nonaramp.toml` in the CI run of commit b752d11 on 2026-12-23.
+- sweeps: `make sweep_plots`, one nominal run a point, with the OTA of commit fb712a9.
+- spectrum: `make spectrum_plot`, with the OTA of commit fb712a9.
+- crossings: `make crossings`, recorded in the document Crossing runs, with the OTA of commit
+  fb712a9.
 
 In every run `nr_core` is simulated from its extracted layout (capacitance only) and every other
 block from its schematic with estimated wire loads (source "mixed" below). Duty and amplitude
@@ -122,36 +121,53 @@ include 30 fixed-seed mismatch samples at each corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Frequency, untrimmed | code 97, tt | | 251.01 | | kHz | mixed | CI |
-| Frequency, untrimmed | code 97, each corner | 210.55 | | 313.94 | kHz | mixed | CI |
-| Frequency after trim | corner temperature, 1.62 to 1.98 V | 249.11 | 251.01 | 251.45 | kHz | mixed | CI |
+| Frequency, untrimmed | code 97, tt | | 251.24 | | kHz | mixed | CI |
+| Frequency, untrimmed | code 97, each corner | 210.79 | | 314.24 | kHz | mixed | CI |
+| Frequency after trim | corner temperature, 1.62 to 1.98 V | 249.36 | 250.16 | 250.58 | kHz | mixed | CI |
 | Frequency after trim | -40 to 85 C, 1.62 to 1.98 V, tt, ss and ff processes | 247.75 | | 251.48 | kHz | mixed | sweeps |
-| Frequency move over supply | trimmed, 1.62 to 1.98 V | | | 0.425 | % | mixed | CI |
+| Frequency move over supply | trimmed, 1.62 to 1.98 V | | | 0.363 | % | mixed | CI |
 | Largest trim step | all 256 codes | | | 0.743 | % | schematic | CI |
-| Duty cycle | untrimmed, 30 samples | 49.411 | 50.04 | 50.594 | % | mixed | CI |
-| Peak-to-peak over VDD | untrimmed, 30 samples | 0.49955 | 0.5044 | 0.50962 | | mixed | CI (typ: sweeps) |
-| Departure at turnaround | trimmed code | | | 2.2146 | mV | mixed | CI |
-| Period jitter | from .noise, trimmed code | | **[final CI]** | **[final CI]** | ns rms | model | CI |
-| Model frequency against transistors | trimmed code | | **[final CI]** | **[final CI]** | % | model | CI |
-| Period error after wake-up | every period from 10 us | | | 0.0009 | % | mixed | CI |
-| READY after PD falls | | **[final CI]** | **[final CI]** | **[final CI]** | us | mixed | wake deck |
-| Supply current | tt | | 53.115 | | uA | mixed | CI |
-| Power-down current | PD high, tt | | 7.476 | | nA | mixed | CI |
-| Phase margin, reference loop | codes 0, 255 and trimmed | 68.26 | | | deg | mixed | CI |
+| Duty cycle | untrimmed, 30 samples | 49.403 | | 50.51 | % | mixed | CI |
+| Peak-to-peak over VDD | untrimmed, 30 samples | 0.5014 | | 0.50813 | | mixed | CI |
+| Departure at turnaround | trimmed code | | 1.6652 | 2.1887 | mV | mixed | CI |
+| Period jitter | estimate from .noise, trimmed code | 1.4683 | 1.4858 | 1.5115 | ns rms | model | CI |
+| Model frequency against transistors | trimmed code | 0.0236 | 0.123 | 0.3584 | % | model | CI |
+| Period error after wake-up | every period from 10 us | | 0.0001 | 0.0306 | % | mixed | CI |
+| READY after PD falls | trimmed code | 20.795 | 21.807 | 23.46 | us | mixed, RTL | CI |
+| Supply current | tt | | 55.184 | | uA | mixed | CI |
+| Power-down current | PD high, tt | | 7.607 | | nA | mixed | CI |
+| Phase margin, reference loop | codes 0, 255 and trimmed | 70.19 | 75.78 | | deg | mixed | CI |
 | Phase margin, VH, VL and VMID followers | | 70.20 | | | deg | schematic | CI |
-| RESETB release, VDD rising | 1 us and 10 ms ramps | **[final CI]** | **[final CI]** | **[final CI]** | V | schematic | por bench |
-| RESETB hold, VDD falling | 1 us and 10 ms ramps | **[final CI]** | **[final CI]** | **[final CI]** | V | schematic | por bench |
-| `nr_por` supply current | 1.8 V | | **[final CI]** | **[final CI]** | uA | schematic | por bench |
+| RESETB release, VDD rising | 10 ms ramp | 1.463 | 1.463 | 1.469 | V | schematic | CI (por) |
+| RESETB release, VDD rising | 1 us ramp | 1.432 | 1.448 | 1.527 | V | schematic | CI (por) |
+| RESETB hold, VDD falling | 10 ms ramp | 1.377 | 1.378 | 1.396 | V | schematic | CI (por) |
+| RESETB hold, VDD falling | 1 us ramp | 1.224 | 1.397 | 1.397 | V | schematic | CI (por) |
+| `nr_por` supply current | at the corner's VDD | | 0.905 | 1.084 | uA | schematic | CI (por) |
+| Carrier at the rising trip | steady VDD at the trip, against the corner's VDD | | 0.363 | 0.363 | % | mixed | CI (por) |
 
-The typical duty is the mean of the 30 samples at tt. The typical amplitude is the nominal tt
-run at code 97 of the sweeps. The supply current row binds at typical alone, and the crossing
+Period jitter is an estimate from .noise at the operating point, because ngspice has no periodic
+noise analysis, and the kit's poly resistors make thermal noise only, with no flicker noise. At
+tt it is made of 1.19 ns from the ramp current (the core's NMOS mirror units now set most of
+it), 0.79 ns from the comparators and 0.42 ns from the thresholds after their filters. A
+whole-macro transient with the ramp current noise injected on TRI as a seeded random current
+(`make jitter_check`) was run on the earlier OTA: 2.25 ns from the transient against 2.42 ns
+from the model for the same injected noise, over 40 periods; it was not run again.
+
+The last row stands for slow supply ramps: on a 10 ms ramp VDD moves by under 3 mV in the
+periods that READY counts, so the carrier then runs at the reset's rising trip. The `por` bench
+also ramps the whole macro from zero in 1 us with PD tied low. There READY rose 4.0 us after the
+carrier settled at ss_cold but 4.0 us and 3.9 us before it at tt and ff_hot, because the
+comparators chatter while the biases come up and `nr_ctrl` counts the chatter. That row of the
+project's own is open.
+
+The supply current row binds at typical alone, and the crossing
 runs read up to 66.4 uA at ff, 1.98 V, -40 C. `nr_por` is designed to release between 1.30 and
 1.58 V at every corner, with at least 40 mV of hysteresis and a hold level above 1.15 V.
 
 ![Trimmed frequency against temperature](freq_temp.png)
 
 The trimmed clock of each process from -40 to 85 C at 1.62, 1.8 and 1.98 V (`make
-sweep_plots`). Over temperature at 1.8 V it moves by 0.49% (tt), 0.82% (ss) and 0.91% (ff, with
+sweep_plots`, with the OTA of commit fb712a9). Over temperature at 1.8 V it moves by 0.49% (tt), 0.82% (ss) and 0.91% (ff, with
 the point below). The ff point at 85 C and 1.8 V (251.48 kHz, duty 50.29%) sits off its
 neighbours. The osc bench times the
 first period after 10 us at a 20 ns maximum step, and a copy of the same deck at a 2 ns step
@@ -161,9 +177,10 @@ reads 250.15 kHz there, as do the later periods of a 60 us run at 20 ns.
 
 The untrimmed clock at code 97 spreads as follows:
 
-- At the three corners it runs from 210.55 kHz (ss_cold) to 313.94 kHz (ff_hot) (CI).
+- At the three corners it runs from 210.79 kHz (ss_cold) to 314.24 kHz (ff_hot) (CI).
 - With the two resistor films crossed at three sigma of the kit's process statistics, it runs
-  from **[final CI]** to **[final CI]** (`trim_crossed`, CI).
+  from 190.41 kHz (slow films, ss, 27 C, 1.8 V) to 332.50 kHz (fast films, ff) (`trim_crossed`,
+  CI).
 - Over the full crossings of process, supply, temperature and passives it runs from 193.0 kHz
   (ff, 1.98 V, 85 C, res and cap high) to 343.1 kHz (ss, 1.62 V, -40 C, res and cap low)
   (crossings).
@@ -184,20 +201,24 @@ With PD high the ramp stops and the outputs are held:
 | RESETB (internal) | low |
 
 The ladder footer, both R5 legs, the OTA bias leg and every mirror are cut, and each gate goes to
-the rail that turns its device off. The macro draws 7.476 nA at tt (CI) without `nr_por`, whose
-own power-down current is **[final CI]**. When PD falls the clock starts at once, and READY
+the rail that turns its device off, and the bases of `nr_por`'s PNPs go to VDD. The macro
+draws 7.607 nA at tt (CI), of which `nr_por` takes 0.11 nA. When PD falls the clock starts at once, and READY
 follows as described under Operation.
 
 ![Wake-up and READY](wake_ready.png)
 
-**[final CI]** This plot is written from the whole-macro wake deck with `nr_ctrl`, which is not
-run yet.
+The wake deck at tt and the trimmed code, with `nr_ctrl` through d_cosim, from the CI run of
+commit b752d11 (drawn by the plot step of `make wake_plot` from that run's waveforms). CLK
+rises when PD falls, and the first charge phase starts from VSS. READY rises on the fourth CLK
+rise after the reset ends, 21.8 us after PD falls.
 
 ## Carrier spectrum
 
 ![Carrier spectrum at typical](spectrum_tt.png)
 
-The harmonics of TRI and CLK from the model at tt and the trimmed code (`make spectrum_plot`).
+The harmonics of TRI and CLK from the model at tt and the trimmed code (`make spectrum_plot`,
+with the OTA of commit fb712a9; the CI run of b752d11 prints TRI's second harmonic at
+-64.6 dBc and CLK's at -58.6 dBc at tt).
 The model rounds the triangle's corners and the clock's edges over the 0.36 ns in which the
 switch pairs hand over in the delay block run. It holds no noise, so the plot shows the harmonic
 content alone.
@@ -212,27 +233,25 @@ The even harmonics come from the duty's departure from 50% (50.02% in the model)
 ## Area
 
 The drawn core `nr_core` is 7,256 um2. The rest of the macro is not drawn. As an estimate only,
-the device areas of the other blocks' schematics (40,610 um2) with an allowance of twice that
-area for spacing, wells and routing, plus the core, give about 88,500 um2 (0.09 mm2). That
-estimate leaves out `nr_ctrl` (**[final CI]** um2 from the flow) and `nr_por`
-(**[final CI]** um2).
+the device areas of the other blocks' schematics (53,048 um2, of which `nr_por` takes 9,441)
+with an allowance of twice that area for spacing, wells and routing, plus the core, give about
+113,400 um2 (0.11 mm2). `nr_ctrl` is placed and routed by the flow in a 60 by 60 um block.
 
 ![Layout of nr_core](nr_core_layout.png)
 
 ## Not met or not run
 
-- Period jitter is over its limit today. The spectrum run at tt printed 2.71 ns rms against the
-  specification's 2 ns, of which 2.55 ns comes from the ramp current noise, 0.78 ns from the
-  comparators and 0.44 ns from the thresholds. The figure is an estimate from .noise, because
-  ngspice has no periodic noise analysis, and no model in the kit gives poly resistors flicker
-  noise. The reference OTA is being redesigned to lower the current term. The same run put the
-  model's frequency 0.10% from the transistors.
-- `nr_ctrl` has passed its own benches and the flow, but READY is not yet a pin of the
-  top-level netlist, and the whole-macro wake deck does not carry it yet.
-- `nr_por` is in design, so the RESETB rows are empty.
-- Only `nr_core` is drawn and extracted. Every other block is simulated from its schematic with
-  estimated wire loads, and the macro area is an estimate.
-- The sweeps are single nominal runs with no mismatch, and the trimmed-frequency rows of CI are
-  nominal too.
-- The supply current exceeds 60 uA at one crossing (66.4 uA at ff, 1.98 V, -40 C). The
-  specification states that row at typical only.
+- READY after a 1 us supply ramp with PD tied low rises about 4 us before the carrier settles at
+  tt and ff_hot (a row of the project's own, open). A detector that held the latch until VH
+  was valid removed the chatter at those corners but stopped the transient at ss_cold, and was
+  taken out.
+- Period jitter is an estimate from .noise, not a noise transient. The check with injected
+  noise was run once, on the earlier OTA.
+- Only `nr_core` is drawn and extracted. Every other block, `nr_por` among them, is simulated
+  from its schematic with estimated wire loads, and the macro area is an estimate.
+- The crossing runs, the sweeps and the spectrum plot were made with the OTA of commit fb712a9
+  and not run again. The sweeps are single nominal runs with no mismatch, and the
+  trimmed-frequency rows of CI are nominal too.
+- The supply current exceeded 60 uA at one crossing (66.4 uA at ff, 1.98 V, -40 C, earlier
+  OTA). The specification states that row at typical only.
+- The comparator delay and latch benches exist but no row uses them, so CI does not run them.
