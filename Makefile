@@ -59,7 +59,7 @@ crossings: netlist layout
 
 # CELLS OF THE WHOLE-MACRO COMMAND BENCHES
 MACRO_CELLS := "nr_ladder", "nr_r5", "nr_ota", "nr_bias", "nr_fol_n", "nr_fol_p", "nr_fol_mid", \
-  "nr_core", "nr_cmp_n", "nr_cmp_p", "nr_latch", "nr_por"
+  "nr_core", "nr_cmp_n", "nr_cmp_p", "nr_latch", "nr_por", "nr_valid"
 # JITTER CHECK
 # Outside CI: a whole-macro transient at typical with the ramp current noise of .noise injected
 # on TRI, against the model's figure for the same noise. Its configuration adds the bench to

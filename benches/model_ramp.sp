@@ -11,10 +11,14 @@ vpd pd_s 0 0
 rpd pd_s pd 1k
 
 * RAMP GENERATOR, LOOP OPEN AT THE LATCH
-* The latch is the comparators' load only. The four drive lines come from the bench, in the
+* The latch and nr_valid are loads only. The four drive lines come from the bench, in the
 * charge state at first. PWL sources hold their first value for .op and .noise, and are
 * rewritten for the transient at the end.
-xramp vdd 0 pd t0 t1 t2 t3 t4 t5 t6 t7 tri s r swp swpd swn swnd nr_ramp
+xramp vdd 0 pd t0 t1 t2 t3 t4 t5 t6 t7 tri s r swp swpd swn swnd vh vm_r nr_ramp
+xvalid vdd 0 pd vh vm_r vdd resetb nr_valid
+cw_vh vh 0 10f
+cw_vm_r vm_r 0 10f
+cw_resetb resetb 0 5f
 xlatch vdd 0 pd s r lswp lswpd lswn lswnd clk clkb nr_latch
 cw_s s 0 5f
 cw_r r 0 5f
@@ -42,7 +46,7 @@ set num_threads=1
 
 * THRESHOLDS
 op
-let vh_v = v(xramp.vh)
+let vh_v = v(vh)
 let vl_v = v(xramp.vl)
 let vmid_v = v(xramp.vmid)
 let vdd_v = v(vsup)
@@ -61,13 +65,13 @@ set hi = "$&hi_v"
 noise v(isense) vtri dec 20 10 1g
 setplot previous
 wrdata noise_chg.txt onoise_spectrum
-noise v(xramp.vh) vtri dec 20 10 1g
+noise v(vh) vtri dec 20 10 1g
 setplot previous
 wrdata noise_vh.txt onoise_spectrum
 noise v(xramp.vl) vtri dec 20 10 1g
 setplot previous
 wrdata noise_vl.txt onoise_spectrum
-noise v(xramp.vh, xramp.vl) vtri dec 20 10 1g
+noise v(vh, xramp.vl) vtri dec 20 10 1g
 setplot previous
 wrdata noise_vhl.txt onoise_spectrum
 
@@ -104,6 +108,6 @@ alter @vswpd[pwl] = [ 0 $vdd 230u $vdd 230.01u 0 ]
 alter @vswn[pwl] = [ 0 0 230u 0 230.01u $vdd ]
 alter @vswnd[pwl] = [ 0 $vdd 230u $vdd 230.01u 0 ]
 tran 0.5u 440u 0 0.5u
-wrdata sweep.txt v(isense) v(tri) v(xramp.vh) v(xramp.vl)
+wrdata sweep.txt v(isense) v(tri) v(vh) v(xramp.vl)
 .endc
 .end

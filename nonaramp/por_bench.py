@@ -7,7 +7,8 @@ A 1 us ramp of the whole macro with nr_ctrl through d_cosim gives the time READY
 the start of the first period from which every period lies within 2% of the settled one. A
 supply that ramps in 10 ms moves by under 3 mV in the periods that READY counts, so the
 carrier then runs at the reset's rising trip: the trip comes from a slow ramp of nr_por alone,
-and the whole macro at a steady supply at that trip gives the period error there.
+and the whole macro at a steady supply at that trip gives the period error there. nr_valid
+alone gives where it releases and falls back against VREF and its currents.
 """
 import os
 import sys
@@ -20,6 +21,8 @@ WITHIN_PCT = 2.0
 CELL_FIGURES = ("rise_trip_fast_v", "fall_trip_fast_v", "hysteresis_fast_mv", "glitch_fast_v",
                 "rise_trip_slow_v", "fall_trip_slow_v", "hysteresis_slow_mv", "glitch_slow_v",
                 "idd_ua", "ipd_na", "release_us", "held_max_v")
+VALID_FIGURES = ("release_mv", "fall_mv", "hysteresis_mv", "held_ua", "released_na", "ipd_na",
+                 "porb_held_v", "down_held_v")
 
 
 def main():
@@ -34,6 +37,10 @@ def main():
         missing = [name for name in CELL_FIGURES if name not in cell]
         if missing:
             raise TrimError(f"por_cell printed no {', '.join(missing)}")
+        valid = sim.run("valid_cell", code, vdd, temp)
+        missing = [name for name in VALID_FIGURES if name not in valid]
+        if missing:
+            raise TrimError(f"valid_cell printed no {', '.join(missing)}")
         trip = cell["rise_trip_slow_v"]
         if not 0 < trip < vdd:
             raise TrimError(f"the reset's rising trip {trip} V lies outside 0 to {vdd} V")
@@ -53,6 +60,8 @@ def main():
 
     for name in CELL_FIGURES:
         print(f"cell_{name} = {cell[name]:.4f}")
+    for name in VALID_FIGURES:
+        print(f"valid_{name} = {valid[name]:.4f}")
     print(f"settled_us = {settled * 1e6:.3f}")
     print(f"ready_us = {ready_at * 1e6:.3f}")
     print(f"final_period_us = {final * 1e6:.5f}")

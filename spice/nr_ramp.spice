@@ -1,6 +1,6 @@
 * Ramp generator of the macro: thresholds, reference current, biases, core and comparators
 .subckt nr_ramp VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRI S R SWP_G SWPD_G
-+ SWN_G SWND_G
++ SWN_G SWND_G VH VM_R
 
 * THRESHOLDS
 xladder VDD VSS PD VH_R VM_R VL_R nr_ladder

@@ -192,8 +192,12 @@ runs at the corner named, on the schematic unless an entry says the core was ext
   the carrier settled. A detector that held the latch until VH passed about half of VDD
   (`nr_start`) put READY 8 us after settling at tt and ff_hot, but at ss_cold the transient
   stopped with a time step too small just after the latch was released, and the detector's
-  input, VH, floated in power-down and broke the operating point at ss. It was removed; the
-  row is open.
+  input, VH, floated in power-down and broke the operating point at ss. It was removed.
+  The fix leaves the oscillator alone and holds the count instead. `nr_valid` compares VH
+  with the ladder's mid tap VM_R, which is valid as soon as PD is low, and keeps `nr_ctrl` in
+  reset together with `nr_por` until VH is 35 to 61 mV above it. The chatter is over by then,
+  because it needs VH near VL, and the periods that READY counts are at least half the settled
+  one.
 - **Power-down operating point at ss.** With `nr_por` added, the op in power-down failed at ss
   in some runs: the PNP bases of the reset cell were left floating. The bases go to VDD in
   power-down.
