@@ -13,32 +13,10 @@
 set num_threads=1
 save v(tri) v(clk) v(vdd) i(vsup)
 
-* RUN UNTIL ONE PERIOD AFTER START-UP IS IN THE RECORD
-* The run pauses each microsecond from 14 us on and ends once two rising clock edges after
-* 10 us are in the record; a part down to 150 kHz runs on to 24 us. ('gt' and 'lt' are the
-* control language's comparisons: '>' there would redirect output.)
-let t_next = 14e-6
-stop when time > 14u
+* RUN
+* 24 us holds one period after 10 us down to 150 kHz. The run goes through in one piece,
+* because a run paused and resumed each microsecond read one clock edge 19 ns early at ff.
 tran 20n 24u 0 20n
-* A run that stops short of 24 us would resume for ever, so the passes are counted.
-let rises = 0
-let passes = 0
-while time[length(time)-1] lt 23.9e-6
-  let passes = passes + 1
-  if passes gt 12
-    break
-  end
-  let high = v(clk) gt 0.5*v(vdd)[0]
-  let n = length(high)
-  let rises = mean(((high[1,n-1] - high[0,n-2]) gt 0.5) * (time[1,n-1] gt 10e-6)) * (n - 1)
-  if rises ge 2
-    break
-  end
-  let t_next = t_next + 1e-6
-  delete all
-  stop when time > $&t_next
-  resume
-end
 
 * MEASURE OVER ONE PERIOD AFTER START-UP
 * Single periods of a noiseless run agree within 0.003%, so one period gives frequency and

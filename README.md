@@ -19,9 +19,10 @@ VDD ─┬─ nr_ladder ─ VH_R ─ nr_fol_n ─ RC ─ VH ──────�
      ├─ nr_r5 (R_hp, R_gp, ganged trim) ─ NODE ◄─ nr_core ─ TRI ─► nr_cmp_p ── S ─┘        └─ CLK, CLKB
      └─ nr_bias (from VGP: VCP, VCN, comparator and follower currents)
 
-PD ─┬─► every analog block and nr_por
-    ├─► nr_por ─ RESETB ─┐
-    └────────────────────┴─► nr_ctrl (RTL) ─► READY ◄─ counts CLK
+PD ─┬─► every analog block, nr_por and nr_valid
+    ├─► nr_por ─ PORB ─► nr_valid ◄─ VH, VM_R
+    │                      └─ RESETB ─┐
+    └─────────────────────────────────┴─► nr_ctrl (RTL) ─► READY ◄─ counts CLK
 ```
 
 ## Pins
@@ -35,8 +36,10 @@ PD ─┬─► every analog block and nr_por
 | CLK, CLKB | out | Clock and its complement, rail to rail, 50 fF and one inverter each. CLK is high while TRI rises |
 | READY | out | Carrier valid after wake-up, from `nr_ctrl`. Rises on the fourth CLK rise after PD falls and the power-on reset ends, falls at once when PD rises |
 
-READY is cleared by PD and by RESETB, the output of the power-on reset `nr_por`, because a user
-may tie PD low.
+READY is cleared by PD and by RESETB, because a user may tie PD low. RESETB is held low by the
+power-on reset `nr_por` until VDD is inside its range, and by the threshold watch `nr_valid`
+until VH is above the ladder's mid tap, so that READY never counts the fast clock that runs
+while the thresholds come up.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the electrical characteristics over
 the three corners, how to trim, the untrimmed spread, power-down, area and what is not met.

@@ -23,16 +23,17 @@ VDD ─┬─ nr_ladder ─ VH_R ─ nr_fol_n ─ RC ─ VH ──────�
      ├─ nr_r5 (R_hp, R_gp, ganged trim) ─ NODE ◄─ nr_core ─ TRI ─► nr_cmp_p ── S ─┘        └─ CLK, CLKB
      └─ nr_bias (from VGP: VCP, VCN, comparator and follower currents)
 
-PD ──┬──────────────────────────────► every analog block above and nr_por
-     ├─► nr_por ─── RESETB ───┐
-     └────────────────────────┴─► nr_ctrl ──► READY
+PD ──┬──────────────────────────────► every analog block above, nr_por and nr_valid
+     ├─► nr_por ─── PORB ───► nr_valid ◄── VH, VM_R
+     │                          └── RESETB ───┐
+     └────────────────────────────────────────┴─► nr_ctrl ──► READY
 CLK (nr_latch) ───────────────────► nr_ctrl
 ```
 
 The analog blocks are xschem leaf cells under a hand-written SPICE top level. `nr_core` (the
 mirrors, switch pairs and ramp capacitor) is drawn in Magic and simulated from its extracted
-layout. `nr_ctrl` is SystemVerilog through the stock OpenROAD flow on sky130hd, and `nr_por` is a
-transistor cell.
+layout. `nr_ctrl` is SystemVerilog through the stock OpenROAD flow on sky130hd, and `nr_por` and
+`nr_valid` are transistor cells.
 
 ## Pins
 
@@ -45,14 +46,21 @@ transistor cell.
 | CLK, CLKB | out | Clock and its complement, rail to rail, 50 fF and one inverter each. CLK is high while TRI rises |
 | READY | out | Carrier valid after wake-up, cleared at once by PD or by the power-on reset |
 
-One internal signal crosses between blocks that a user may need to know about:
+Two internal signals cross between blocks that a user may need to know about:
 
 | Signal | From | To | Description |
 |---|---|---|---|
-| RESETB | `nr_por` | `nr_ctrl` | Power-on reset, active low. Held low while VDD is below its release level and in power-down |
+| PORB | `nr_por` | `nr_valid` | Power-on reset, active low. Held low while VDD is below its release level and in power-down |
+| RESETB | `nr_valid` | `nr_ctrl` | Reset of the READY count, active low. PORB, held low until VH is above VM_R |
 
 READY is cleared by RESETB as well as by PD because a user may tie PD low, and the READY
 flip-flops would then power up in an arbitrary state.
+
+After a fast supply ramp the biases follow VGP, which settles over about 5 us, and VH climbs
+through VL while TRI sits between them. The comparators then run at about 18 MHz for half a
+microsecond. `nr_valid` compares VH after its filter with VM_R, the ladder's mid tap, which is
+valid as soon as PD is low, and holds RESETB low until VH is 35 to 61 mV above it. The
+oscillator runs free throughout and only the count waits.
 
 ## Operation
 

@@ -98,6 +98,12 @@ runs at the corner named, on the schematic unless an entry says the core was ext
   pauses each microsecond from 14 us on and ends once one period after 10 us is in the record,
   so a 250 kHz part stops near 15 us and only a slow one runs to 24 us. With this, CI on a clean
   clone of commit 2596c9d took 8 min 20 s on 8 cores (2026-12-23).
+- **osc read a resumed run.** The pauses of the osc deck moved clock edges. At ff, code 157,
+  1.8 V and 27 C the paused run read 251.49 kHz, and the same deck run through in one piece
+  read 250.29 kHz, as did a 2 ns step: the fall phase that held the pauses at 16 and 17 us came
+  out 19 ns short. The trim search still chose code 157 there but measured past 158 to do so,
+  and the odd point at ff, 1.8 V and 85 C of the temperature sweep is likely the same fault.
+  The deck now runs to 24 us in one piece, about 30% longer for a fast part.
 - **Duty margin at ss_cold.** With 160 um2 PMOS and 70 um2 NMOS mirror devices, 30 samples gave
   a worst duty of 51.28% and a sigma of 0.51 points at ss_cold. Each mirror device now has twice
   the units (eight 10/4 PMOS, four 7/5 NMOS), and the sigma is 0.30 points at ss_cold. Scaling
