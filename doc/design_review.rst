@@ -324,11 +324,15 @@ and schematic blocks. The rows above keep the results of their own run.
        chattered at about 18 MHz for 0.5 us, and READY counted the chatter and rose 4 us
        before the carrier settled.
      - serious
-     - Open. A detector that held the latch until VH passed about half of VDD removed the
-       chatter at tt and ff_hot (READY 8 us after settling) but stopped the transient at
-       ss_cold, and its floating input broke the power-down operating point at ss. It was taken
-       out, and the row stands in the open list.
-     - ``por`` (1 us ramp, PD low): ``ready_after_settling`` (own) -3.986 us at tt, -3.928 at ff_hot, +4.01 at ss_cold: open, in signoff/pending.
+     - A detector that held the latch until VH passed about half of VDD removed the chatter
+       at tt and ff_hot (READY 8 us after settling) but stopped the transient at ss_cold, and
+       its floating input broke the power-down operating point at ss. It was taken out. The
+       fix, ``nr_valid``, leaves the oscillator free and holds the count: it compares VH with
+       the ladder's mid tap VM_R and keeps RESETB low, with the reset's PORB, until VH is 36 to
+       61 mV above it. It draws 0.46 uA at tt while it holds and 0.12 uA once released.
+     - ``por`` in the CI run of commit fb908e7 (1 us ramp, PD low): ``ready_after_settling``
+       (own) 11.992 us at tt, 12.027 at ss_cold, 12.007 at ff_hot, met; ``ready_delay`` 20.796 us
+       at worst, met.
    * - R5-4
      - A 10 ms supply ramp cannot be simulated whole in CI. On such a ramp the carrier runs
        at the reset's trip while READY counts, so a trip too low would let READY rise on a
@@ -350,3 +354,12 @@ and schematic blocks. The rows above keep the results of their own run.
      - moderate
      - The wait from 10 us after wake-up to the first edge counts as a period.
      - Test ``test_settle_error_of_a_clock_that_starts_late``; ``wake``: 0.0306% at worst (ss_cold), met.
+   * - R5-7
+     - The osc deck paused its run each microsecond from 14 us on and resumed it. At ff, code
+       157, 1.8 V and 27 C the resumed run read 251.49 kHz against 250.29 kHz for the same deck
+       run in one piece and for a 2 ns step, so the trim search measured one code more than it
+       needed.
+     - serious
+     - The deck runs to 24 us in one piece, about 30% longer for a fast part.
+     - ``trim`` in the CI run of commit fb908e7: ff_hot code 157 measured at 250.29 kHz, the
+       search brackets with codes 156 and 157; CI on a clean clone 13 min 1 s.

@@ -6,7 +6,7 @@ set clock_period 3883.5
 create_clock -name CLK -period $clock_period [get_ports CLK]
 
 # DRIVERS AND LOADS
-# A buf_1 stands for each source: the CLK buffer in nr_latch, nr_por on RESETB and the PD pin.
+# A buf_1 stands for each source: the CLK buffer in nr_latch, nr_valid on RESETB and the PD pin.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {CLK PD RESETB}]
 
 # READY drives one inverter input in the receiving block (inv_1 A, 2.24 fF at ss). The 10 fF

@@ -19,7 +19,7 @@ CONFIG = os.path.join(BUILD, "crossings.toml")
 REPORT = "doc/crossings.md"
 
 CELLS = ('["nr_ladder", "nr_r5", "nr_ota", "nr_bias", "nr_fol_n", "nr_fol_p", "nr_fol_mid",\n'
-         '        "nr_core", "nr_cmp_n", "nr_cmp_p", "nr_latch"]')
+         '        "nr_core", "nr_cmp_n", "nr_cmp_p", "nr_latch", "nr_por", "nr_valid"]')
 
 # name, process, vdd, temp, res and cap, why it is run
 CROSSINGS = [

@@ -5,7 +5,7 @@ module nr_ctrl #(
 ) (
   input  logic CLK,
   input  logic PD,      // power-down, active high
-  input  logic RESETB,  // power-on reset from nr_por, active low
+  input  logic RESETB,  // from nr_valid: power-on reset and thresholds up, active low
   output logic READY
 );
 

@@ -9,7 +9,7 @@ xlatch VDD VSS PD S R SWP_G SWPD_G SWN_G SWND_G CLK CLKB nr_latch
 
 * RESET OF nr_ctrl
 * nr_valid holds the reset until VH is above mid-supply, because while the biases come up the
-* thresholds pass through each other and the comparators run at tens of megahertz.
+* thresholds pass through each other and the comparators run at about 18 MHz.
 xpor VDD VSS PD PORB nr_por
 xvalid VDD VSS PD VH VM_R PORB RESETB nr_valid
 

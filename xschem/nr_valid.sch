@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l2 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l3 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VDD}
-T {0.5 uA at tt while held, none once released} 40 40 0 0 0.2 0.2 {}
+T {0.46 uA at tt while held, 0.12 uA once released} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=MC1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 2 0 {name=l5 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 440 30 2 0 {name=l6 sig_type=std_logic lab=LOAD}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 860 230 2 0 {name=l21 sig_type=std_logic lab=ABOVE}
 C {devices/lab_pin.sym} 860 290 2 0 {name=l22 sig_type=std_logic lab=HYST}
 C {devices/lab_pin.sym} 820 260 0 1 {name=l23 sig_type=std_logic lab=LOAD}
 C {devices/lab_pin.sym} 860 260 2 0 {name=l24 sig_type=std_logic lab=VSS}
-T {1.8 times while held, 30 to 40 mV of hysteresis} 880 300 0 0 0.2 0.2 {}
+T {1.8 times while held, 28 to 42 mV of hysteresis} 880 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 260 0 0 {name=MD4 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 230 2 0 {name=l25 sig_type=std_logic lab=HYST}
 C {devices/lab_pin.sym} 1280 290 2 0 {name=l26 sig_type=std_logic lab=VSS}

@@ -46,8 +46,8 @@ the three corners, how to trim, the untrimmed spread, power-down, area and what 
 
 ## Results
 
-Every figure in this table comes from `signoff run` in the CI run of commit b752d11 on
-2026-12-23 (`.ci/run` on a clean clone, 9 min 49 s), at the corners tt (1.8 V, 27 C), ss_cold
+Every figure in this table comes from `signoff run` in the CI run of commit fb908e7 on
+2026-12-23 (`.ci/run` on a clean clone, 13 min 1 s), at the corners tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). In
 `signoff/nonaramp.toml` the core `nr_core` is simulated from its extracted layout (capacitance
 only) and every other block from its schematic, a mix that signoff prints as 'on the
@@ -60,35 +60,33 @@ samples at each corner. Rows marked (own) are the project's own, beside the spec
 | Oscillates inside the trim range | 150 to 400 kHz | 210.79 to 314.24 kHz | ss_cold, ff_hot | core extracted, rest schematic | met |
 | Frequency after trim, held over supply and temperature | 242.5 to 257.5 kHz | 249.36 to 250.58 kHz | all three | core extracted, rest schematic | met |
 | Largest trim step, 256 codes | at most 1% | 0.743% | ss_cold | schematic | met |
-| Duty cycle under mismatch | 48.5 to 51.5% | 49.403 to 50.51% | ss_cold, tt | core extracted, rest schematic | met |
-| Peak-to-peak over VDD under mismatch | 0.48 to 0.52 | 0.5014 to 0.50813 | all three | core extracted, rest schematic | met |
-| Departure at turnaround, trimmed code | at most 3 mV | 2.1887 mV | ff_hot | extracted core in the whole macro | met |
-| Period jitter from .noise | at most 2 ns rms | 1.4683 to 1.5115 ns | ff_hot | model from block runs | met (estimate) |
+| Duty cycle under mismatch | 48.5 to 51.5% | 49.403 to 50.476% | ss_cold | core extracted, rest schematic | met |
+| Peak-to-peak over VDD under mismatch | 0.48 to 0.52 | 0.50139 to 0.50812 | ss_cold, ff_hot | core extracted, rest schematic | met |
+| Departure at turnaround, trimmed code | at most 3 mV | 2.1888 mV | ff_hot | extracted core in the whole macro | met |
+| Period jitter from .noise | at most 2 ns rms | 1.4701 to 1.5085 ns | ff_hot | model from block runs | met (estimate) |
 | Wake-up, periods from 10 us on | within 2% | 0.0306% | ss_cold | core extracted, rest schematic | met |
-| Supply current at typical | at most 60 uA | 55.184 uA | tt | core extracted, rest schematic | met |
-| Model frequency against transistors | within 1% | 0.0236 to 0.3584% | ff_hot | model against whole macro | met |
+| Supply current at typical | at most 60 uA | 55.299 uA | tt | core extracted, rest schematic | met |
+| Model frequency against transistors | within 1% | 0.0379 to 0.2561% | ff_hot | model against whole macro | met |
 | Phase margin, reference loop (codes 0, 255, trimmed) | at least 60 deg | 70.19 deg | ff_hot | core extracted, rest schematic | met |
 | Phase margin, VH, VL and VMID followers | at least 60 deg | 87.34, 96.45 and 70.20 deg | ss_cold, ss_cold, tt | schematic | met |
 | RTL bench of `nr_ctrl` | no failure | 0 of 186 checks | no corner | RTL | met |
 | Icarus reset test | no unknown output | 0 | no corner | RTL | met |
 | Flow violations (route DRC, antenna, Magic DRC, LVS) | none | 0 | slow and fast Liberty | flow | met |
 | Worst setup or hold slack, 5% derate | at least 0 ns | 0.6423 (slow), 0.1928 (fast) ns | | flow | met |
-| Power-down current (stretch) | at most 100 nA | 7.607 nA | tt | core extracted, rest schematic | met |
-| Frequency move over the supply range (stretch) | at most 1% | 0.363% | ss_cold | core extracted, rest schematic | met |
+| Power-down current (stretch) | at most 100 nA | 7.631 nA | tt | core extracted, rest schematic | met |
+| Frequency move over the supply range (stretch) | at most 1% | 0.364% | ss_cold | core extracted, rest schematic | met |
 | Duty, mean ± 3 sigma of 30 samples (own, stretch) | 48.8 to 51.2% | 49.241 to 50.859% | ss_cold | core extracted, rest schematic | met |
-| Peak-to-peak, mean ± 3 sigma of 30 samples (own, stretch) | 0.48 to 0.52 | 0.49981 to 0.50909 | ss_cold, ff_hot | core extracted, rest schematic | met |
+| Peak-to-peak, mean ± 3 sigma of 30 samples (own, stretch) | 0.48 to 0.52 | 0.49981 to 0.50916 | ss_cold, ff_hot | core extracted, rest schematic | met |
 | Trim search reach, films crossed at three sigma (own) | 242.5 to 257.5 kHz | 250.26 to 250.82 kHz | all three | core extracted, rest schematic | met |
 | Frequency after trim, films crossed at three sigma (own) | 242.5 to 257.5 kHz | 247.76 kHz | ss_cold | core extracted, rest schematic | met |
-| READY at least 10 us after PD falls (own) | at least 10 us | 20.795 us | ff_hot | core extracted, rest schematic, RTL | met |
+| READY at least 10 us after PD falls (own) | at least 10 us | 20.796 us | ff_hot | core extracted, rest schematic, RTL | met |
 | Carrier at the reset's rising trip, slow supply ramps (own) | within 2% | 0.3629% | tt | core extracted, rest schematic | met |
-| READY no earlier than the carrier settles, 1 us ramp with PD low (own) | at least 0 us | -3.986 us | tt (ff_hot -3.928, ss_cold +4.01) | core extracted, rest schematic, RTL | open |
+| READY no earlier than the carrier settles, 1 us ramp with PD low (own) | at least 0 us | 11.992 us | tt (ff_hot 12.007, ss_cold 12.027) | core extracted, rest schematic, RTL | met |
 
 The jitter figure is an estimate from .noise at the operating point: ngspice has no periodic
 noise analysis, and the kit's poly resistors make thermal noise only, no flicker noise. The
-estimate is 1.19 ns from the ramp current, 0.79 ns from the comparators and 0.42 ns from the
-thresholds at tt. The one open row stands in `signoff/pending`: after a fast supply ramp with
-PD tied low the comparators chatter while the biases come up, and `nr_ctrl` counts the chatter
-(doc/failures.md, Model and jitter).
+estimate is 1.19 ns from the ramp current, 0.78 ns from the comparators and 0.42 ns from the
+thresholds at tt. Both configurations end SIGNOFF PASS, and `signoff/pending` is empty.
 
 The drawn core passes DRC with no error in Magic and in KLayout, matches its schematic in LVS,
 and is extracted with capacitance only (`signoff run signoff/nr_core.toml`, SIGNOFF PASS in
@@ -99,9 +97,9 @@ turnaround in both configurations).
 
 **Area.** The drawn core `nr_core` is 7,256 um2 (CELL.area_um2 of `signoff/nr_core.toml`). The
 whole macro is not drawn. As an estimate only, from the device areas of the other blocks'
-schematics (53,048 um2 with `nr_por`, `python3 -m nonaramp.area 7256`) with an allowance of
-twice that area for spacing, wells and routing, plus the drawn core, it is about 113,400 um2
-(0.11 mm2). `nr_ctrl` is four flip-flops in a 60 by 60 um block from the flow.
+schematics (53,129 um2 with `nr_por` and `nr_valid`, `python3 -m nonaramp.area 7256`) with an
+allowance of twice that area for spacing, wells and routing, plus the drawn core, it is about
+113,500 um2 (0.11 mm2). `nr_ctrl` is four flip-flops in a 60 by 60 um block from the flow.
 
 ![Layout of nr_core](doc/nr_core_layout.png)
 
@@ -113,20 +111,18 @@ plate and the capacitor's four units.
 their schematics, the untrimmed frequency at its corner spreads from
 210.79 kHz (ss_cold) to 314.24 kHz (ff_hot); the trim search at 27 C and 1.8 V picks codes
 98 at tt, 61 at ss_cold and 157 at ff_hot. Over the crossing runs (`make crossings`,
-doc/crossings.md, run on 2026-12-23, core extracted) it spreads from 193.0 kHz
-(ff devices, 1.98 V, 85 C, res and cap high) to 343.1 kHz (ss devices, 1.62 V, -40 C, res and
-cap low), and with the films at the kit's full corner values the search finds codes 11 to 222
-and the trimmed part reads 243.3 to 249.6 kHz. Every locked row is met at every crossing;
-supply current, a typical-only row, read up to 66.4 uA at ff, 1.98 V, -40 C. The crossing
-runs were made before the reference OTA of b752d11 and the reset cell, and were not run again;
-the reference loop's margin was rerun by hand at six crossings with the new OTA, 65.3 degrees
-at worst.
+doc/crossings.md, run from commit fb908e7 on 2026-12-23, core extracted) it spreads from
+193.14 kHz (ff devices, 1.98 V, 85 C, res and cap high) to 343.47 kHz (ss devices, 1.62 V,
+-40 C, res and cap low), and with the films at the kit's full corner values the search finds
+codes 11 to 223 and the trimmed part reads 243.71 to 248.30 kHz. Every locked row is met at
+every crossing, the reference loop's margin is 65.28 degrees at worst (ff, 1.98 V, -40 C), and
+supply current, a typical-only row, reads up to 69.09 uA at that same crossing.
 
 ![Ramp at its turnarounds](doc/turnaround_tt.png)
 
 The ramp at typical and the trimmed code, with the extracted core and the other blocks from
 their schematics (`make plots`, which runs `signoff sim` on the glitch bench at tt; the plot
-was made on commit 2596c9d, before the OTA change, and not made again). Each
+was made from commit fb908e7 and reads 1.66 mV, as CI does at tt). Each
 turnaround is a clean corner, with the charge switch and its twin overlapping by 0.13 to
 0.57 ns (the latch bench, `signoff sim signoff/nonaramp.toml latch` at the three corners,
 schematic; no row uses that bench, so CI does not run it, and the comparator delay bench

@@ -102,8 +102,9 @@ runs at the corner named, on the schematic unless an entry says the core was ext
   1.8 V and 27 C the paused run read 251.49 kHz, and the same deck run through in one piece
   read 250.29 kHz, as did a 2 ns step: the fall phase that held the pauses at 16 and 17 us came
   out 19 ns short. The trim search still chose code 157 there but measured past 158 to do so,
-  and the odd point at ff, 1.8 V and 85 C of the temperature sweep is likely the same fault.
-  The deck now runs to 24 us in one piece, about 30% longer for a fast part.
+  and the odd point at ff, 1.8 V and 85 C of the temperature sweep (251.48 kHz) was the same
+  fault. The deck now runs to 24 us in one piece, about 30% longer for a fast part, and the
+  sweep from commit fb908e7 reads 249.60 kHz there, in line with its neighbours.
 - **Duty margin at ss_cold.** With 160 um2 PMOS and 70 um2 NMOS mirror devices, 30 samples gave
   a worst duty of 51.28% and a sigma of 0.51 points at ss_cold. Each mirror device now has twice
   the units (eight 10/4 PMOS, four 7/5 NMOS), and the sigma is 0.30 points at ss_cold. Scaling
@@ -201,7 +202,7 @@ runs at the corner named, on the schematic unless an entry says the core was ext
   input, VH, floated in power-down and broke the operating point at ss. It was removed.
   The fix leaves the oscillator alone and holds the count instead. `nr_valid` compares VH
   with the ladder's mid tap VM_R, which is valid as soon as PD is low, and keeps `nr_ctrl` in
-  reset together with `nr_por` until VH is 35 to 61 mV above it. The chatter is over by then,
+  reset together with `nr_por` until VH is 36 to 61 mV above it. The chatter is over by then,
   because it needs VH near VL, and the periods that READY counts are at least half the settled
   one.
 - **Power-down operating point at ss.** With `nr_por` added, the op in power-down failed at ss
