@@ -27,7 +27,8 @@ rdrive tri_s tri 1k
 .csparam wc = {i_chg/(i_chg + i_dis)}
 .csparam vdd_c = {vdd}
 
-* Truncation error held tight at the edges, as in osc.
+* Truncation error held tight at the edges, as in osc. At tt a copy at a 1 ns step and the
+* default tolerance read every delay within 0.01 ns of this one (commit fb908e7).
 .option trtol=1
 
 .control

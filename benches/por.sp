@@ -14,6 +14,8 @@ xdut vdd 0 pd t0 t1 t2 t3 t4 t5 t6 t7 tri clk clkb resetb nonaramp
 vpd pd_s 0 0
 rpd pd_s pd 1k
 
+* At tt a copy at a 1 ns step and the default tolerance put READY and the settling within
+* 1.1 ns of this one and the final period within 0.002% (commit fb908e7).
 .option trtol=1
 
 .control

@@ -1,13 +1,7 @@
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "por_cell.sp"
-CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
+from cell_bench import run_cell_deck, stand_in
+
 RAMP_FIGURES = [("rise_trip_v", "rise_trip_fast_v", "rise_trip_slow_v"),
                 ("fall_trip_v", "fall_trip_fast_v", "fall_trip_slow_v"),
                 ("hysteresis_mv", "hysteresis_fast_mv", "hysteresis_slow_mv"),
@@ -15,25 +9,12 @@ RAMP_FIGURES = [("rise_trip_v", "rise_trip_fast_v", "rise_trip_slow_v"),
 
 
 def cell(extra=""):
-    """The ideal cell of tests/cases, with lines added before its .ends."""
-    text = (CASES / "por_ideal.spice").read_text()
-    return text.replace(".ends nr_por", extra + "\n.ends nr_por")
+    return stand_in("por_ideal.spice", "nr_por", extra)
 
 
 def run_bench(tmp_path, cell_text):
     """Runs benches/por_cell.sp on a stand-in cell and returns each figure's printed values."""
-    (tmp_path / "cell.spice").write_text(cell_text)
-    title, body = BENCH.read_text().split("\n", 1)
-    deck = "\n".join([title, ".param vdd=1.8", ".include cell.spice",
-                      f".include {CASES / 'por_load_models.spice'}", body])
-    (tmp_path / "bench.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=300)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    figures = run_cell_deck(tmp_path, "por_cell.sp", cell_text, ["por_load_models.spice"])
     # each ramp's figures, the 1 us ramp first, under the name they share
     for name, fast, slow in RAMP_FIGURES:
         if fast in figures or slow in figures:

@@ -1,35 +1,16 @@
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "valid_cell.sp"
-CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
+from cell_bench import run_cell_deck, stand_in
 
 
 def cell(extra=""):
-    """The ideal cell of tests/cases, with lines added before its .ends."""
-    text = (CASES / "valid_ideal.spice").read_text()
-    return text.replace(".ends nr_valid", extra + "\n.ends nr_valid")
+    return stand_in("valid_ideal.spice", "nr_valid", extra)
 
 
 def run_bench(tmp_path, cell_text):
     """Runs benches/valid_cell.sp on a stand-in cell and returns the figures it printed."""
-    (tmp_path / "cell.spice").write_text(cell_text)
-    title, body = BENCH.read_text().split("\n", 1)
-    (tmp_path / "bench.sp").write_text("\n".join([title, ".param vdd=1.8", ".include cell.spice",
-                                                  body]))
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=300)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    figures = run_cell_deck(tmp_path, "valid_cell.sp", cell_text)
+    return {name: values[0] for name, values in figures.items()}
 
 
 @pytest.fixture(scope="module")

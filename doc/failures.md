@@ -99,9 +99,10 @@ runs at the corner named, on the schematic unless an entry says the core was ext
   so a 250 kHz part stops near 15 us and only a slow one runs to 24 us. With this, CI on a clean
   clone of commit 2596c9d took 8 min 20 s on 8 cores (2026-12-23).
 - **osc read a resumed run.** The pauses of the osc deck moved clock edges. At ff, code 157,
-  1.8 V and 27 C the paused run read 251.49 kHz, and the same deck run through in one piece
+  1.8 V and 27 C the paused run (trim search of the CI run of commit 1666cc3, core extracted,
+  other blocks schematic) read 251.49 kHz, and the same deck run through in one piece
   read 250.29 kHz, as did a 2 ns step: the fall phase that held the pauses at 16 and 17 us came
-  out 19 ns short. The trim search still chose code 157 there but measured past 158 to do so,
+  out 19 ns short. The trim search still chose code 157 there but measured code 158 as well,
   and the odd point at ff, 1.8 V and 85 C of the temperature sweep (251.48 kHz) was the same
   fault. The deck now runs to 24 us in one piece, about 30% longer for a fast part, and the
   sweep from commit fb908e7 reads 249.60 kHz there, in line with its neighbours.
@@ -204,13 +205,14 @@ runs at the corner named, on the schematic unless an entry says the core was ext
   with the ladder's mid tap VM_R, which is valid as soon as PD is low, and keeps `nr_ctrl` in
   reset together with `nr_por` until VH is 36 to 61 mV above it. The chatter is over by then,
   because it needs VH near VL, and the periods that READY counts are at least half the settled
-  one.
+  one. In the `por` bench of the CI run of commit fb908e7 (core extracted, other blocks
+  schematic) READY rises 11.99 to 12.03 us after the carrier settles at the three corners.
 - **Power-down operating point at ss.** With `nr_por` added, the op in power-down failed at ss
   in some runs: the PNP bases of the reset cell were left floating. The bases go to VDD in
   power-down.
 - **The osc deck could resume for ever.** When a transient stopped short of 24 us, the loop that
-  resumes it each microsecond never ended. It now gives up after twelve passes, and the
-  measures then fail.
+  resumes it each microsecond never ended. It gave up after twelve passes, and the measures
+  then failed. The loop has since gone with the pauses (osc read a resumed run, above).
 - **A random source that did not move.** In the jitter check a trrandom current with a 50 ns
   step held one value for the whole run when the transient's maximum step was 20 ns, and the
   clock showed no jitter. A 40 ns step, a whole number of maximum steps, gives the expected
