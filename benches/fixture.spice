@@ -6,7 +6,7 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 
 * MACRO
-xdut vdd 0 pd t0 t1 t2 t3 t4 t5 t6 t7 tri clk clkb resetb nonaramp
+xdut vdd 0 pd fsel t0 t1 t2 t3 t4 t5 t6 t7 tri clk clkb resetb nonaramp
 
 * POWER-DOWN, THROUGH 1 KOHM WITH A 1 NS EDGE
 vpd pd_s 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake+1n} 0)

@@ -23,9 +23,12 @@ rt4 t4_drive trim4 1k
 rt5 t5_drive trim5 1k
 rt6 t6_drive trim6 1k
 rt7 t7_drive trim7 1k
+.param fsel=0
+vfsel fsel_drive 0 {vdd*fsel}
+rfsel fsel_drive fsel 1k
 
 * BLOCKS UNDER TEST
-xladder vdd vss pd vh_r vm_r vl_r nr_ladder
+xladder vdd vss pd fsel vh_r vm_r vl_r nr_ladder
 xr5 vdd vss pd node trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 nr_r5
 xota vdd vss pd node vm_r ota_out nr_ota
 
@@ -41,9 +44,9 @@ vinject inject 0 dc 0 ac 1
 * stays on the OTA side, its NODE following the real one, so the OTA sees its
 * real load. The ramp is frozen in the charge state with TRI held mid-range.
 xbias vdd vss pd vgp vcp vcn ib_foln ib_folp ib_folmid ib_cmpn ib_cmpp nr_bias
-xcore vdd vss pd vgp vcp vcn node swp swpd swn swnd vmid tri nr_core
+xcore vdd vss pd fsel vgp vcp vcn node swp swpd swn swnd vmid tri nr_core
 xbias_r vdd vss pd ota_out vcp_r vcn_r ibr_foln ibr_folp ibr_folmid ibr_cmpn ibr_cmpp nr_bias
-xcore_r vdd vss pd ota_out vcp_r vcn_r node_r swp swpd swn swnd vmid tri_r nr_core
+xcore_r vdd vss pd fsel ota_out vcp_r vcn_r node_r swp swpd swn swnd vmid tri_r nr_core
 enode node_r 0 node 0 1
 etri tri_r 0 tri 0 1
 vswp swp 0 0

@@ -14,7 +14,7 @@ rpd pd_s pd 1k
 * The latch and nr_valid are loads only. The four drive lines come from the bench, in the
 * charge state at first. PWL sources hold their first value for .op and .noise, and are
 * rewritten for the transient at the end.
-xramp vdd 0 pd t0 t1 t2 t3 t4 t5 t6 t7 tri s r swp swpd swn swnd vh vm_r nr_ramp
+xramp vdd 0 pd fsel t0 t1 t2 t3 t4 t5 t6 t7 tri s r swp swpd swn swnd vh vm_r nr_ramp
 xvalid vdd 0 pd vh vm_r vdd resetb nr_valid
 cw_vh vh 0 10f
 cw_vm_r vm_r 0 10f

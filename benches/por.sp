@@ -10,7 +10,7 @@ vsup vsup 0 pwl(0 0 {t_ramp} {vdd})
 rsup vsup vdd 0.5
 
 * MACRO, PD TIED LOW THROUGH 1 KOHM
-xdut vdd 0 pd t0 t1 t2 t3 t4 t5 t6 t7 tri clk clkb resetb nonaramp
+xdut vdd 0 pd fsel t0 t1 t2 t3 t4 t5 t6 t7 tri clk clkb resetb nonaramp
 vpd pd_s 0 0
 rpd pd_s pd 1k
 

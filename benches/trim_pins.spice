@@ -1,4 +1,4 @@
-* Static trim code on TRIM[7:0] through 1 kOhm, from the deck's code parameter
+* Static pins TRIM[7:0] and FSEL through 1 kOhm, from the deck's code and fsel parameters
 vt0 t0_s 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vt1 t1_s 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt2 t2_s 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -15,3 +15,7 @@ rt4 t4_s t4 1k
 rt5 t5_s t5 1k
 rt6 t6_s t6 1k
 rt7 t7_s t7 1k
+* Carrier select FSEL, static through 1 kOhm, from the deck's fsel parameter (0 or 1)
+.param fsel=0
+vfsel fsel_s 0 {vdd*fsel}
+rfsel fsel_s fsel 1k

@@ -23,15 +23,18 @@ rt4 t4_drive trim4 1k
 rt5 t5_drive trim5 1k
 rt6 t6_drive trim6 1k
 rt7 t7_drive trim7 1k
+.param fsel=0
+vfsel fsel_drive 0 {vdd*fsel}
+rfsel fsel_drive fsel 1k
 
 * BLOCKS UNDER TEST
-xladder vdd vss pd vh_r vm_r vl_r nr_ladder
+xladder vdd vss pd fsel vh_r vm_r vl_r nr_ladder
 xr5 vdd vss pd node trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 nr_r5
 xota vdd vss pd node vm_r vgp nr_ota
 
 * CORE AND BIAS, RAMP FROZEN IN THE CHARGE STATE
 xbias vdd vss pd vgp vcp vcn ib_foln ib_folp ib_folmid ib_cmpn ib_cmpp nr_bias
-xcore vdd vss pd vgp vcp vcn node swp swpd swn swnd vmid tri nr_core
+xcore vdd vss pd fsel vgp vcp vcn node swp swpd swn swnd vmid tri nr_core
 vswp swp 0 0
 vswpd swpd 0 {vdd}
 vswn swn 0 0

@@ -1,8 +1,8 @@
 * Nonaramp top level: current-mode relaxation oscillator, 250 kHz triangle and clock
 .include nr_ramp.spice
-.subckt nonaramp VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRI CLK CLKB RESETB
+.subckt nonaramp VDD VSS PD FSEL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRI CLK CLKB RESETB
 
-xramp VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRI S R SWP_G SWPD_G SWN_G
+xramp VDD VSS PD FSEL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRI S R SWP_G SWPD_G SWN_G
 + SWND_G VH VM_R nr_ramp
 
 xlatch VDD VSS PD S R SWP_G SWPD_G SWN_G SWND_G CLK CLKB nr_latch

@@ -1,9 +1,9 @@
 * Ramp generator of the macro: thresholds, reference current, biases, core and comparators
-.subckt nr_ramp VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRI S R SWP_G SWPD_G
+.subckt nr_ramp VDD VSS PD FSEL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRI S R SWP_G SWPD_G
 + SWN_G SWND_G VH VM_R
 
 * THRESHOLDS
-xladder VDD VSS PD VH_R VM_R VL_R nr_ladder
+xladder VDD VSS PD FSEL VH_R VM_R VL_R nr_ladder
 * FO and FB of each follower close its unity-gain loop here.
 xfoln VDD VSS PD VH_R VH IB_FOLN FOH FOH nr_fol_n
 xfolp VDD VSS PD VL_R VL IB_FOLP FOL FOL nr_fol_p
@@ -15,7 +15,7 @@ xr5 VDD VSS PD NODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 nr_r5
 xbias VDD VSS PD VGP VCP VCN IB_FOLN IB_FOLP IB_FOLMID IB_CMPN IB_CMPP nr_bias
 
 * RAMP AND COMPARATORS
-xcore VDD VSS PD VGP VCP VCN NODE SWP_G SWPD_G SWN_G SWND_G VMID TRI nr_core
+xcore VDD VSS PD FSEL VGP VCP VCN NODE SWP_G SWPD_G SWN_G SWND_G VMID TRI nr_core
 xcmpn VDD VSS PD TRI VH R IB_CMPN nr_cmp_n
 xcmpp VDD VSS PD VL TRI S IB_CMPP nr_cmp_p
 

@@ -258,6 +258,7 @@ T {turns MNC off} 460 2160 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -400 0 0 {name=p0 lab=VDD}
 C {devices/iopin.sym} -300 -380 0 0 {name=p1 lab=VSS}
 C {devices/ipin.sym} -300 -360 0 0 {name=p2 lab=PD}
+C {devices/ipin.sym} -300 -440 0 0 {name=p13 lab=FSEL}
 C {devices/ipin.sym} -300 -340 0 0 {name=p3 lab=VGP}
 C {devices/ipin.sym} -300 -320 0 0 {name=p4 lab=VCP}
 C {devices/ipin.sym} -300 -300 0 0 {name=p5 lab=VCN}

@@ -7,6 +7,7 @@ E {}
 C {devices/iopin.sym} -400 0 0 0 {name=l1 lab=VDD}
 C {devices/iopin.sym} -400 30 0 0 {name=l2 lab=VSS}
 C {devices/ipin.sym} -400 60 0 0 {name=l3 lab=PD}
+C {devices/ipin.sym} -400 -30 0 0 {name=l99 lab=FSEL}
 C {devices/opin.sym} -400 90 0 0 {name=l4 lab=VH_R}
 C {devices/opin.sym} -400 120 0 0 {name=l5 lab=VM_R}
 C {devices/opin.sym} -400 150 0 0 {name=l6 lab=VL_R}
