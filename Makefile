@@ -36,8 +36,9 @@ layout_png: build/layout/nr_core.gds
 	  "Drawn layout of nr_core, sky130A, written by make layout_png"
 
 # MAIN JOB
-osc: netlist
-	signoff sim $(CONFIG) osc --corner tt
+# The models configuration simulates the extracted core, so the macro needs its layout.
+osc: netlist layout
+	signoff sim $(CONFIG) osc --corner tt --samples 0
 
 # DATASHEET PLOTS
 # doc/turnaround_tt.png is written here from a glitch run at typical.

@@ -14,8 +14,7 @@ from . import trimmed
 CORE = "nr_core"
 
 
-# The cells in the order of the models configuration's library, so that the trim search that
-# a models run records for this same circuit serves this run too.
+# The cells in the order of the models configuration's library
 ORDER = ["nr_ladder", "nr_r5", "nr_ota", "nr_bias", "nr_fol_n", "nr_fol_p", "nr_fol_mid",
          "nr_cmp_n", "nr_cmp_p", "nr_latch", "nr_por", "nr_valid"]
 

@@ -18,7 +18,7 @@ import numpy as np
 
 from . import model
 from .model_bench import ModelRunError, ramp_parameters
-from .trim import Simulator, TrimError, corner_environment, search
+from .trim import TrimError, corner_environment, simulator, search
 from .waveform import MeasureError, crossings, load_wrdata
 
 # A whole number of the deck's 20 ns maximum step: at 50 ns the source held one value for the
@@ -42,10 +42,11 @@ def periods(folder):
 def main():
     try:
         env = corner_environment()
-        sim = Simulator(env["root"], env["header"], env["netlist"], env["folder"])
+        sim = simulator(env)
         vdd, temp, folder = env["vdd"], env["temp"], env["folder"]
         code, _, _ = search(sim)
         print(f"code = {code}")
+        print(f"fsel = {env['fsel']}")
         params, noise = ramp_parameters(folder, sim.run("model_ramp", code, vdd, temp))
         freq = noise["freq"]
         band = (freq >= BAND[0]) & (freq <= BAND[1])

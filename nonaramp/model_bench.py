@@ -15,7 +15,7 @@ import sys
 import numpy as np
 
 from . import model
-from .trim import Simulator, TrimError, corner_environment, search
+from .trim import TrimError, corner_environment, simulator, search
 from .waveform import MeasureError, load_wrdata
 
 # SWEEP WINDOWS OF model_ramp, IN SECONDS
@@ -163,7 +163,7 @@ def decibels(ratio):
 def main():
     try:
         env = corner_environment()
-        sim = Simulator(env["root"], env["header"], env["netlist"], env["folder"])
+        sim = simulator(env)
         vdd, temp, folder = env["vdd"], env["temp"], env["folder"]
         code, _, _ = search(sim)
         print(f"code = {code}")

@@ -9,7 +9,7 @@ import re
 import subprocess
 import sys
 
-from .trim import DEFAULT_CODE, Simulator, TrimError, corner_environment
+from .trim import DEFAULT_CODE, TrimError, corner_environment, simulator
 from .waveform import MeasureError, clock_periods, load_wrdata, step_agreement
 
 REFERENCE_STEP_NS = 1.0
@@ -67,7 +67,7 @@ def record(sim, step, vdd, temp, tag, own_tolerance=True):
 def main():
     try:
         env = corner_environment()
-        sim = Simulator(env["root"], env["header"], env["netlist"], env["folder"])
+        sim = simulator(env)
         with open(os.path.join(env["root"], "benches", "osc.sp")) as handle:
             step = bench_step(handle.read())
         own = record(sim, step, env["vdd"], env["temp"], "own_step")

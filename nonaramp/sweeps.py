@@ -4,7 +4,7 @@ import os
 import subprocess
 import sys
 
-from .trim import CENTRE_KHZ, CODES, DEFAULT_CODE, Simulator, TrimError, corner_environment, search
+from .trim import CENTRE_KHZ, CODES, DEFAULT_CODE, TrimError, corner_environment, simulator, search
 from .waveform import MeasureError, load_wrdata
 
 USAGE = "usage: python3 -m nonaramp.sweeps temperature|codes"
@@ -180,7 +180,7 @@ def main(argv):
         return 2
     try:
         env = corner_environment()
-        sim = Simulator(env["root"], env["header"], env["netlist"], env["folder"])
+        sim = simulator(env)
         {"temperature": temperature, "codes": codes}[argv[1]](sim, env["folder"])
     except (TrimError, MeasureError, SweepError, OSError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -13,7 +13,7 @@ import os
 import sys
 
 from .films import FilmError, crossed_header
-from .trim import Simulator, TrimError, corner_environment, print_trim, trim_and_hold
+from .trim import TrimError, corner_environment, simulator, print_trim, trim_and_hold
 
 
 def arguments(argv):
@@ -47,14 +47,14 @@ def main(argv=None):
     for name, factor in factors.items():
         print(f"# {name} x {factor:.4f}")
 
-    sim = Simulator(env["root"], header, env["netlist"], env["folder"])
+    sim = simulator(env, header)
     try:
         figures = trim_and_hold(sim, env["vdd"], env["temp"])
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"films_slow = {int(slow)}")
-    print_trim(*figures)
+    print_trim(*figures, fsel=env["fsel"])
     return 0
 
 

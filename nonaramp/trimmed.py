@@ -12,7 +12,7 @@ lowest, and prints the worst of the three.
 import sys
 
 from . import cosim, post
-from .trim import CODES, Simulator, TrimError, corner_environment, search
+from .trim import CODES, TrimError, corner_environment, simulator, search
 from .waveform import MeasureError
 
 LOOP_FIGURES = ("pm_deg", "ugf_khz", "node_pole_over_ugf", "dc_gain_db")
@@ -54,9 +54,10 @@ def main(argv):
     bench = argv[1]
     try:
         env = corner_environment()
-        sim = Simulator(env["root"], env["header"], env["netlist"], env["folder"])
+        sim = simulator(env)
         code, _, _ = search(sim)
         print(f"code = {code}")
+        print(f"fsel = {env['fsel']}")
         if bench == "iref_loop":
             iref_loop(sim, code, env["vdd"], env["temp"])
         else:

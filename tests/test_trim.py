@@ -33,48 +33,112 @@ def test_predicted_code_moves_the_right_way(freq, code):
     assert predict_code(DEFAULT_CODE, freq, 250.0) == code
 
 
+def current_map_of(measure, calls=None):
+    """DC map of a plant: the clock follows the reference current, so the current is the frequency."""
+    def current_map(first, last):
+        if calls is not None:
+            calls.append((first, last))
+        return {c: measure(c) * 1e-8 for c in range(first, last + 1)}
+    return current_map
+
+
+def search(measure, **options):
+    return find_code(measure, current_map_of(measure), **options)
+
+
 @pytest.mark.parametrize("untrimmed", [150.0, 190.0, 245.0, 250.0, 262.0, 330.0, 400.0])
 def test_search_finds_nearest_code(untrimmed):
     measure = plant(untrimmed)
-    code, freq, runs = find_code(measure)
+    code, freq, runs = search(measure)
     assert code == nearest(measure)
     assert abs(freq - TARGET_KHZ) < 0.5 * 0.0075 * TARGET_KHZ + 1e-9
-    assert len(runs) <= 5
+    assert DEFAULT_CODE in runs and len(runs) <= 3
 
 
 def test_search_survives_a_wrong_model():
     measure = plant(300.0, offset=0.15)
-    code, _, _ = find_code(measure)
+    code, _, _ = search(measure)
     assert code == nearest(measure)
 
 
+def test_map_carries_an_uneven_step():
+    # A carry step three times the others, where the R_hp model alone would pick the wrong side
+    table = {c: 300.0 - 0.5 * c - (1.0 if c >= 100 else 0.0) for c in range(CODES)}
+    code, _, runs = search(table.__getitem__, target=249.7)
+    assert code == nearest(table.__getitem__, 249.7) == 100
+    assert len(runs) <= 3
+
+
+def test_map_is_read_around_each_code_it_leaves():
+    measure = plant(262.0)
+    calls = []
+    code, _, _ = find_code(measure, current_map_of(measure, calls))
+    assert calls and all(first <= code <= last for first, last in calls[-1:])
+    assert all(last - first <= 2 * trim.MAP_WINDOW for first, last in calls)
+
+
 @pytest.mark.parametrize("low_side_closer", [True, False])
-def test_bracket_picks_closer_side_in_either_order(low_side_closer):
+def test_disagreeing_map_takes_the_closer_measured_code_in_either_order(low_side_closer):
+    # The map points from code 9 to 10 and back, so the measured code nearer the target wins,
+    # whichever it is.
     table = {c: 260.0 - c for c in range(CODES)}
-    table[9], table[10] = (250.4, 248.0) if low_side_closer else (252.0, 249.7)
-    code, _, _ = find_code(table.__getitem__, target=250.0, start=9)
+    table[9], table[10] = (250.2, 249.6) if low_side_closer else (250.4, 249.8)
+    currents = {c: 1.0 - 0.01 * c for c in range(CODES)}
+    currents[9], currents[10] = 1.0, 0.9988
+    current_map = lambda first, last: {c: currents[c] for c in range(first, last + 1)}
+    code, _, runs = find_code(table.__getitem__, current_map, target=250.0, start=9)
     assert code == (9 if low_side_closer else 10)
+    assert set(runs) == {9, 10}
 
 
 def test_target_outside_range_ends_at_a_rail():
-    code, _, _ = find_code(plant(120.0))
+    code, _, _ = search(plant(120.0))
     assert code == 0
-    code, _, _ = find_code(plant(600.0))
+    code, _, _ = search(plant(600.0))
     assert code == CODES - 1
 
 
 def test_missing_frequency_fails():
     with pytest.raises(TrimError):
-        find_code(lambda code: math.nan)
+        search(lambda code: math.nan)
     with pytest.raises(TrimError):
-        find_code(lambda code: None)
+        search(lambda code: None)
+
+
+@pytest.mark.parametrize("broken", ["missing", "zero", "nan"])
+def test_incomplete_current_map_fails(broken):
+    measure = plant(262.0)
+
+    def current_map(first, last):
+        values = {c: 1e-6 for c in range(first, last + 1)}
+        if broken == "missing":
+            del values[last]
+        else:
+            values[first] = 0.0 if broken == "zero" else math.nan
+        return values
+
+    with pytest.raises(TrimError, match="map"):
+        find_code(measure, current_map)
 
 
 def test_search_is_bounded():
     calls = []
+    flat = lambda first, last: {c: 1.0 - 0.001 * c for c in range(first, last + 1)}
     with pytest.raises(TrimError):
-        find_code(lambda code: calls.append(code) or 250.0 + (10 if len(calls) % 2 else -10), max_runs=4)
+        find_code(lambda code: calls.append(code) or 250.0 + (30 if len(calls) % 2 else -30), flat,
+                  max_runs=4)
     assert len(calls) == 4
+
+
+@pytest.mark.parametrize("text, value", [("0", 0), ("1", 1), ("1.0", 1), ("0.0", 0)])
+def test_carrier_reads_fsel(text, value):
+    assert trim.carrier(text) == value
+
+
+@pytest.mark.parametrize("text", ["0.5", "2", "high", ""])
+def test_carrier_refuses_anything_else(text):
+    with pytest.raises(ValueError):
+        trim.carrier(text)
 
 
 def test_parse_figures_and_spread():
@@ -88,13 +152,16 @@ def test_main_refuses_missing_environment(monkeypatch):
     assert trim.main() == 2
 
 
-def test_deck_text_sets_code_supply_and_temperature(tmp_path):
+def test_deck_text_sets_code_supply_temperature_and_carrier(tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text("* corner\n.include models.spice\n.temp -40\n.param vdd=1.62\n")
+    header.write_text("* corner\n.include models.spice\n.temp -40\n.param vdd=1.62\n.param fsel=1\n")
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "osc.sp").write_text("* title\n.include $ROOT/spice/top.spice\n.param code=44 t_wake=0.5u\n.end\n")
-    sim = trim.Simulator(str(tmp_path), str(header), "cells.spice", str(tmp_path))
+    sim = trim.Simulator(str(tmp_path), str(header), "cells.spice", str(tmp_path), fsel=1)
     text = sim.deck_text("osc", 97, 1.8, 27)
+    assert ".param fsel=1" in text
+    assert ".param fsel=0" in sim.deck_text("osc", 97, 1.8, 27, {"fsel": 0}).split(".include cells.spice")[0]
+    assert ".param fsel=1" not in sim.deck_text("osc", 97, 1.8, 27, {"fsel": 0})
     assert ".param code=97 t_wake=0.5u" in text
     assert f".include {tmp_path}/spice/top.spice" in text
     assert ".temp 27" in text and ".param vdd=1.8" in text
@@ -148,72 +215,3 @@ def test_trimmed_iref_loop_refuses_missing_environment(monkeypatch):
     assert trimmed.main(["trimmed", "iref_loop"]) == 1
 
 
-# SEARCH RECORD
-
-def search_tree(tmp_path, netlist_text, folder="run"):
-    """A project root with an osc deck, a top level, a corner header and a netlist in a run folder."""
-    (tmp_path / "benches").mkdir(exist_ok=True)
-    (tmp_path / "spice").mkdir(exist_ok=True)
-    (tmp_path / "benches" / "osc.sp").write_text("* osc\n.include $ROOT/spice/top.spice\n.param code=97 t_wake=0.5u\n.end\n")
-    (tmp_path / "spice" / "top.spice").write_text(".subckt top a\nr1 a 0 1k\n.ends\n")
-    run = tmp_path / folder
-    run.mkdir()
-    (run / "header.spice").write_text("* tt\n.include /kit/models.spice\n.temp 27\n")
-    (run / "cells.spice").write_text(netlist_text)
-    return trim.Simulator(str(tmp_path), str(run / "header.spice"), str(run / "cells.spice"), str(run))
-
-
-def test_search_key_reads_included_files_and_ignores_comments(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/kit")
-    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
-    one = search_tree(tmp_path, "* The cells of bench trim\n.subckt c a\nr1 a 0 2k\n.ends\n", "one")
-    two = search_tree(tmp_path, "* The cells of bench glitch\n.subckt c a\nr1 a 0 2k\n.ends\n", "two")
-    three = search_tree(tmp_path, "* The cells of bench wake\n.subckt c a\nr1 a 0 2.1k\n.ends\n", "three")
-    assert trim.search_key(one) == trim.search_key(two)
-    assert trim.search_key(one) != trim.search_key(three)
-    before = trim.search_key(one)
-    (tmp_path / "spice" / "top.spice").write_text(".subckt top a\nr1 a 0 1.5k\n.ends\n")
-    assert trim.search_key(one) != before
-
-
-def test_search_key_fails_on_a_missing_include(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/kit")
-    sim = search_tree(tmp_path, ".include missing.spice\n")
-    with pytest.raises(trim.TrimError, match="missing.spice"):
-        trim.search_key(sim)
-
-
-def test_search_runs_once_and_the_record_is_read_back(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", "/kit")
-    sim = search_tree(tmp_path, ".subckt c a\n.ends\n")
-    calls = []
-
-    def frequency(code, vdd, temp):
-        calls.append(code)
-        return 250.5 * (trim.relative_resistance(97) / trim.relative_resistance(code)) * 1.1
-
-    monkeypatch.setattr(sim, "frequency", frequency)
-    first = trim.search(sim)
-    count = len(calls)
-    assert count >= 2 and first[0] > 97
-    assert trim.search(sim) == first
-    assert len(calls) == count
-
-
-def test_garbled_search_record_fails(tmp_path):
-    path = tmp_path / "record.json"
-    path.write_text('{"code": 12, "freq_khz": 250.1, "runs": {"12": 250.1}}')
-    with pytest.raises(trim.TrimError, match="default"):
-        trim.read_record(str(path))
-    path.write_text('{"code": 12, "runs": ')
-    with pytest.raises(trim.TrimError, match="cannot be read"):
-        trim.read_record(str(path))
-
-
-def test_statements_join_continuations_and_ignore_what_ngspice_ignores():
-    one = ["* cell", ".SUBCKT c a b", "R1 a b 1K", "+ m=1", ".ENDS c", ".end"]
-    two = [".subckt c a b", "r1  a b 1k m=1", "", ".ends"]
-    three = [".subckt c a b", "r1 a b 1k m=2", ".ends"]
-    digest = lambda lines: trim.deck_digest(lines, "/kit").hexdigest()
-    assert digest(one) == digest(two)
-    assert digest(one) != digest(three)

@@ -92,8 +92,9 @@ runs at the corner named, on the schematic unless an entry says the core was ext
   in place of 125 s. reltol=1e-3 at the same step was tried and read the clock 1.2% fast. The osc
   deck measures one period (24 us run in place of 31 us), the wake deck ends at 40 us in place
   of 80 us (at tt the period is settled within 0.01% one period after the first edge, and the
-  period at 40 us equals the one at 80 us within 0.0001%), and the trim search is recorded once
-  for each circuit and process and read by the other benches of the run (build/trim_search).
+  period at 40 us equals the one at 80 us within 0.0001%), and the trim search was recorded once
+  for each circuit and process and read by the other benches of the run (since replaced, see
+  the shared search below).
   With these, CI took 33 min 29 s, 24 minutes of it in the 93 osc runs. The osc deck now
   pauses each microsecond from 14 us on and ends once one period after 10 us is in the record,
   so a 250 kHz part stops near 15 us and only a slow one runs to 24 us. With this, CI on a clean
@@ -138,6 +139,21 @@ runs at the corner named, on the schematic unless an entry says the core was ext
 - **58 uA supply current at typical.** Raising I_ref by 10% raised every mirrored current. The
   comparator tails went from eight to six bias units, and the delay stays under 14 ns at ss_cold.
 
+- **Trim search shared between benches through a file.** The first bench of a run to need the
+  trimmed code recorded its search under build/trim_search, keyed by a digest of the deck, and
+  the later benches read it, so a figure could rest on another bench's run and a stale record
+  on a changed circuit. Each bench that needs the code now runs its own search, made cheap by
+  the reference current's DC map: one transient at the default code, a prediction through
+  R_hp, a DC sweep of I_ref over the 13 codes around it (benches/iref_map.sp, about 9 s), one
+  transient at the predicted code, and a second only where the map, scaled by that transient,
+  points to a neighbour. At tt on the schematic core the trim bench (2026-12-23, `signoff sim
+  signoff/nonaramp.toml trim --corner tt --schematic`) ran codes 97 and 108 and kept 108 at
+  250.10 kHz, two transients where the bracketing search needed three to five.
+- **`make osc` failed on a fresh clone.** The models configuration simulates the extracted core
+  from build/layout/nr_core.gds, which only `make layout` wrote, so every row of the README's
+  main job read a missing file. Every target that simulates the macro now depends on the
+  layout, and CI runs `make osc` on its clean clone before the tests.
+
 ## Drawn core
 
 - **Generator calls failed at the first device.** A script procedure named `snap` replaced
@@ -156,9 +172,12 @@ runs at the corner named, on the schematic unless an entry says the core was ext
   0.5 um pad.
 - **Stale GDS after a script error.** Magic exits 0 when its script stops, so make kept an old
   GDS. The layout target deletes the GDS first and checks that a new one was written.
-- **TRI carries about 210 fF of metal 4 to metal 3 inside the capacitor as extracted.** The top
-  plate shields this in silicon. It lowers the extracted frequency at a given code by about 4%,
-  which the trim absorbs, and it makes the extracted turnaround about 4% optimistic.
+- **TRI's 210 fF of metal 4 over metal 3 read as an extraction artefact.** The extracted core
+  carries about 210 fF from TRI to VSS inside the capacitor array, which an earlier note called
+  an artefact that the top plate shields in silicon. It is real: it is the top-plate wiring on
+  metal 4 running over the bottom plates on metal 3, in parallel with C_ramp and about 4% of
+  it. It lowers the frequency at a given code by about 4%, which the trim absorbs, and it is
+  in every extracted figure, the turnaround among them.
 
 ## Model and jitter
 
