@@ -16,7 +16,7 @@ REFERENCE_STEP_NS = 1.0
 STOP_US = 60
 FROM_US = 12
 
-TRAN = re.compile(r"^tran\s+(\S+)\s+\S+\s+\S+\s+(\S+)", re.MULTILINE)
+TRAN = re.compile(r"^\.?tran\s+(\S+)\s+\S+\s+\S+\s+(\S+)", re.MULTILINE)
 
 
 def spice_number(text):

@@ -128,10 +128,14 @@ class Simulator:
             if line.startswith(".param code="):
                 line = re.sub(r"code=\S+", f"code={code}", line)
             body.append(line)
+        # The last definition of a parameter holds in ngspice, so the run's own come after the
+        # deck's defaults, ahead of its control section.
         params = {"fsel": self.fsel, **(params or {})}
         extra = [f".param {name}={value:.9g}" for name, value in params.items()]
+        end = next((k for k, line in enumerate(body) if line.strip().lower() in (".control", ".end")), len(body))
+        body[end:end] = extra
         return "\n".join([f"* {bench} run: code {code}, {vdd} V, {temp} C", *self.header,
-                          f".temp {temp}", f".param vdd={vdd}", *extra, f".include {self.netlist}",
+                          f".temp {temp}", f".param vdd={vdd}", f".include {self.netlist}",
                           *body]) + "\n"
 
     def run(self, bench, code, vdd, temp, params=None, folder=None):

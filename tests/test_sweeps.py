@@ -122,7 +122,7 @@ class FakeSimulator:
         self.folder, self.fail_at, self.drop = folder, fail_at, drop
         self.runs = []
 
-    def run(self, bench, code, vdd, temp):
+    def run(self, bench, code, vdd, temp, params=None):
         self.runs.append((bench, code, vdd, temp))
         if (vdd, temp) == self.fail_at:
             raise TrimError("ngspice failed")
@@ -136,8 +136,9 @@ def bench_environment(monkeypatch, tmp_path, **fake):
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
     monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
     monkeypatch.setattr(sweeps, "corner_environment",
-                        lambda: {"root": ".", "header": "h", "netlist": "n", "folder": str(tmp_path)})
-    monkeypatch.setattr(sweeps, "Simulator", lambda *args: FakeSimulator(*args, **fake))
+                        lambda: {"root": ".", "header": "h", "netlist": "n", "folder": str(tmp_path), "fsel": 0})
+    monkeypatch.setattr(sweeps, "simulator",
+                        lambda env: FakeSimulator(env["root"], env["header"], env["netlist"], env["folder"], **fake))
     monkeypatch.setattr(sweeps, "search", lambda sim: (61, 250.06, {97: 211.35, 61: 250.06}))
 
 

@@ -160,8 +160,11 @@ def test_deck_text_sets_code_supply_temperature_and_carrier(tmp_path):
     sim = trim.Simulator(str(tmp_path), str(header), "cells.spice", str(tmp_path), fsel=1)
     text = sim.deck_text("osc", 97, 1.8, 27)
     assert ".param fsel=1" in text
-    assert ".param fsel=0" in sim.deck_text("osc", 97, 1.8, 27, {"fsel": 0}).split(".include cells.spice")[0]
-    assert ".param fsel=1" not in sim.deck_text("osc", 97, 1.8, 27, {"fsel": 0})
+    slow = sim.deck_text("osc", 97, 1.8, 27, {"fsel": 0, "t_stop": 16e-6})
+    assert ".param fsel=1" not in slow
+    # the run's parameters come after the deck's own defaults, where ngspice takes them
+    assert slow.index(".param code=97 t_wake=0.5u") < slow.index(".param fsel=0") < slow.index(".end")
+    assert ".param t_stop=1.6e-05" in slow
     assert ".param code=97 t_wake=0.5u" in text
     assert f".include {tmp_path}/spice/top.spice" in text
     assert ".temp 27" in text and ".param vdd=1.8" in text
