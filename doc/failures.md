@@ -237,3 +237,12 @@ runs at the corner named, on the schematic unless an entry says the core was ext
   clock showed no jitter. A 40 ns step, a whole number of maximum steps, gives the expected
   random walk. The header's `.option seed` is the one that ngspice keeps, so the check replaces
   it for each seed rather than adding a second.
+- **A planted threshold fault that the jitter row could not see.** The circuit faults moved
+  from the leaf schematics into the ramp generator's SPICE, because a drawn leaf's schematic is
+  no longer simulated. With the VH comparator taking its threshold ahead of the VH filter
+  (`signoff sim signoff/nonaramp.toml model --corner tt --schematic`, 2026-12-23, code 108) the
+  model read 1.77 ns against 1.50 ns, with the filtered and unfiltered outputs of the VH
+  follower exchanged 1.81 ns, of both followers 1.90 ns, and with both comparators on the
+  ladder taps 1.65 ns, all inside the 2 ns row. The filters buy margin, but the row does not
+  need them. The planted fault is now the VH follower wired as if its ports read IN FO IBN OUT
+  FB, which also closes its loop through the filter: 2.66 ns, with the clock still at 251 kHz.
