@@ -80,7 +80,11 @@ def configuration():
         ("duty_nominal", "osc.duty_pct", 48.5, 51.5, "%", "clock duty cycle, untrimmed, nominal run"),
         ("amplitude_nominal", "osc.pp_ratio", 0.48, 0.52, "VDD",
          "triangle peak-to-peak over VDD, untrimmed, nominal run"),
-        ("trim_code", "trim.code", 0, 255, "", "code found at 27 C and 1.8 V"),
+        ("duty_nominal_fast", "osc.duty_pct", 48.5, 51.5, "%",
+         "clock duty cycle with FSEL high, untrimmed, nominal run", 1),
+        ("amplitude_nominal_fast", "osc.pp_ratio", 0.48, 0.52, "VDD",
+         "triangle peak-to-peak over VDD with FSEL high, untrimmed, nominal run", 1),
+        ("trim_code", "trim.code", 0, 255, "", "code found at 27 C, 1.8 V and FSEL low"),
         ("cmp_delay_vh", "cmp_delay.tdh_ns", None, 15, "ns", "VH comparator delay at the ramp slope"),
         ("cmp_delay_vl", "cmp_delay.tdl_ns", None, 15, "ns", "VL comparator delay at the ramp slope"),
     ]
@@ -91,8 +95,11 @@ def configuration():
                      f"{films} films at full corner values, trimmed, at temperature and both supply ends"))
         rows.append((f"films_{films}_code", f"films_{films}.code", 0, 255, "",
                      f"{films} films at full corner values, code found"))
-    for name, figure, low, high, unit, about in rows:
+        rows.append((f"films_{films}_trimmed_fast", f"films_{films}.freq_khz", 485, 515, "kHz",
+                     f"{films} films at full corner values, FSEL high at the code found with FSEL low", 1))
+    for name, figure, low, high, unit, about, *fsel in rows:
         text = f'[[spec]]\nname = "{name}"\nfigure = "{figure}"\n'
+        text += f"at = {{fsel = {fsel[0]}}}\n" if fsel else ""
         text += f"min = {low}\n" if low is not None else ""
         text += f"max = {high}\n" if high is not None else ""
         text += f'unit = "{unit}"\nstretch = true\nabout = "{about}"\n'
@@ -171,6 +178,8 @@ def report(results, started, finished):
         "simulated from its extracted layout and every other block from its schematic, a mix that",
         "signoff prints as 'on the schematic'. Rows marked stretch belong to these runs only and gate",
         "nothing. Mismatch is left out (one nominal run), so duty and amplitude appear as nominal rows.",
+        "Each bench runs in both carrier modes wherever a row asks for FSEL high (fsel=1.0 in the",
+        "tables), and every fast figure rests on the code that the search found with FSEL low.",
         "Rows that the specification states at typical alone (the untrimmed frequency near 250 kHz,",
         "supply current) are printed at each crossing with their figure and are not judged there.",
         "",
