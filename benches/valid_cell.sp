@@ -11,6 +11,9 @@ vporb porb 0 {vdd}
 vpd pd 0 0
 
 * CELL UNDER TEST
+* Run by hand on 2026-12-23 with ngspice's model check on (no ng_nomodcheck) and the combined
+* models, this deck ran through at ss, 1.62 V, -40 C, at tt, 1.8 V, 27 C and at ff, 1.98 V, 85 C.
+* A tail of one L=20 device stopped it at ss on a negative Pclm.
 xdut vdd 0 pd vh vref porb resetb nr_valid
 cload resetb 0 5f
 

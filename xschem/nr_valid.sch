@@ -13,8 +13,7 @@ C {devices/ipin.sym} 1440 -560 1 0 {name=p5 lab=PORB}
 C {devices/opin.sym} 1860 -360 0 0 {name=p6 lab=RESETB}
 T {COMPARATOR} 60 -760 0 0 0.4 0.4 {}
 T {OUTPUT} 1000 -760 0 0 0.4 0.4 {}
-N 40 -640 320 -640 {lab=VDD}
-N 320 -640 1100 -640 {lab=VDD}
+N 40 -640 1100 -640 {lab=VDD}
 N 1100 -640 1340 -640 {lab=VDD}
 N 1340 -640 1540 -640 {lab=VDD}
 N 1540 -640 1740 -640 {lab=VDD}
@@ -25,15 +24,15 @@ N 580 240 780 240 {lab=VSS}
 N 780 240 1100 240 {lab=VSS}
 N 1100 240 1340 240 {lab=VSS}
 N 1340 240 1740 240 {lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -540 0 0 {name=MT W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -540 0 0 {name=MT[1:0] W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -570 0 1 {name=l30 sig_type=std_logic lab=VDD,TAILM}
+C {devices/lab_pin.sym} 320 -510 0 1 {name=l31 sig_type=std_logic lab=TAILM,TAIL}
 C {devices/lab_pin.sym} 320 -540 2 0 {name=l1 sig_type=std_logic lab=VDD}
-T {0.5 uA at tt while held,
-0.12 uA once released} 420 -560 0 0 0.2 0.2 {}
-N 320 -640 320 -570 {lab=VDD}
+T {two L=10 in series act as one L=20, whose
+model bin has a negative Pclm at ss. 0.46 uA
+at tt while held, 0.12 uA once released} 490 -600 0 0 0.2 0.2 {}
 N 280 -540 200 -540 {lab=PD}
-N 320 -510 320 -440 {lab=TAIL}
-N 220 -440 320 -440 {lab=TAIL}
-N 320 -440 420 -440 {lab=TAIL}
+N 220 -440 420 -440 {lab=TAIL}
 N 420 -440 560 -440 {lab=TAIL}
 C {devices/lab_wire.sym} 390 -440 0 0 {name=l24 sig_type=std_logic lab=TAIL}
 C {devices/capa.sym} 560 -410 0 0 {name=CWTAIL m=1 value=2f footprint=1206 device="wire estimate"}
