@@ -229,6 +229,18 @@ runs at the corner named, on the schematic unless an entry says the core was ext
 - **Power-down operating point at ss.** With `nr_por` added, the op in power-down failed at ss
   in some runs: the PNP bases of the reset cell were left floating. The bases go to VDD in
   power-down.
+- **nr_valid's tail in a model bin that fails ngspice's own check.** MT (pfet_01v8, W 0.42,
+  L 20) sits where the bin's Pclm is about zero, and at ss it reads -0.00102 at every
+  temperature. signoff's start-up file turns the check off, so every run passed, but the cell
+  deck run by hand with the check on stopped at ss. MT is now two W 0.42, L 10 units in
+  series, the same W/L in the same bin, and benches/valid_cell.sp runs with the check on at
+  ss, 1.62 V, -40 C, at tt and at ff, 1.98 V, 85 C (2026-12-23). The release threshold moved
+  by under 0.02 mV at every corner.
+- **Hand runs away from signoff's start-up file.** A deck run by hand with the corner's header
+  but without signoff's start-up file reads differently, because that file sets
+  `ngbehavior=hsa`: nr_valid's release at ss read 35.56 mV in place of 36.49 mV, and the reset
+  cell's rising trip on a 1 us ramp 1.737 V in place of 1.448 V. A hand run copies the start-up
+  file, less `ng_nomodcheck` where the model check is wanted.
 - **The osc deck could resume for ever.** When a transient stopped short of 24 us, the loop that
   resumes it each microsecond never ended. It gave up after twelve passes, and the measures
   then failed. The loop has since gone with the pauses (osc read a resumed run, above).
