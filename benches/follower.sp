@@ -4,6 +4,8 @@ Threshold and mid-ramp followers: loop gain, DC error, supply current and load s
 .param iload=2.3u
 .param rladder=110k
 .param qkick=10f
+* The fast carrier (fsel = 1) doubles the twin current that the mid follower carries.
+.param fsel=0
 
 * SUPPLIES AND CONTROL
 vvdd vdd 0 {vdd}
@@ -36,21 +38,30 @@ rin_ms in_m_drive in_ms {rladder}
 ibn_ms vdd ibn_ms {ibias}
 xms vdd_ms vss pd in_ms vm_src ibn_ms fo_msc fo_msc nr_fol_mid
 csw_ms vm_src 0 0.1p
-iload_ms vm_src 0 {iload}
+iload_ms vm_src 0 {iload*(1 + fsel)}
 
 vdd_mk vdd_mk 0 {vdd}
 rin_mk in_m_drive in_mk {rladder}
 ibn_mk vdd ibn_mk {ibias}
 xmk vdd_mk vss pd in_mk vm_snk ibn_mk fo_mkc fo_mkc nr_fol_mid
 csw_mk vm_snk 0 0.1p
-iload_mk 0 vm_snk {iload}
+iload_mk 0 vm_snk {iload*(1 + fsel)}
 
 * MID FOLLOWER UNDER THE SQUARE LOAD
+* The square keeps its 4 us period in both modes, so that each half-period ends settled.
+vdd_mq vdd_mq 0 {vdd}
 rin_mq in_m_drive in_mq {rladder}
 ibn_mq vdd ibn_mq {ibias}
-xmq vdd vss pd in_mq vm_sq ibn_mq fo_mqc fo_mqc nr_fol_mid
+xmq vdd_mq vss pd in_mq vm_sq ibn_mq fo_mqc fo_mqc nr_fol_mid
 csw_mq vm_sq 0 0.1p
-iload_mq vm_sq 0 pulse({-iload} {iload} 2u 1n 1n 2u 4u)
+iload_mq vm_sq 0 pulse({-iload*(1 + fsel)} {iload*(1 + fsel)} 2u 1n 1n 2u 4u)
+
+* MID FOLLOWER UNLOADED
+vdd_m0 vdd_m0 0 {vdd}
+rin_m0 in_m_drive in_m0 {rladder}
+ibn_m0 vdd ibn_m0 {ibias}
+xm0 vdd_m0 vss pd in_m0 vm_0 ibn_m0 fo_m0c fo_m0c nr_fol_mid
+csw_m0 vm_0 0 0.1p
 
 * LOOP GAIN
 * Each loop is broken between the FO and FB pins. The inductor closes it at DC and the
@@ -77,7 +88,7 @@ rin_mso in_m_drive in_mso {rladder}
 ibn_mso vdd ibn_mso {ibias}
 xms_loop vdd vss pd in_mso vm_src_o ibn_mso fo_ms fb_ms nr_fol_mid
 csw_mso vm_src_o 0 0.1p
-iload_mso vm_src_o 0 {iload}
+iload_mso vm_src_o 0 {iload*(1 + fsel)}
 lbreak_ms fo_ms fb_ms 1g
 cinject_ms inject fb_ms 1
 
@@ -85,14 +96,15 @@ rin_mko in_m_drive in_mko {rladder}
 ibn_mko vdd ibn_mko {ibias}
 xmk_loop vdd vss pd in_mko vm_snk_o ibn_mko fo_mk fb_mk nr_fol_mid
 csw_mko vm_snk_o 0 0.1p
-iload_mko 0 vm_snk_o {iload}
+iload_mko 0 vm_snk_o {iload*(1 + fsel)}
 lbreak_mk fo_mk fb_mk 1g
 cinject_mk inject fb_mk 1
 
 .control
 set num_threads=1
-save vh in_h vl in_l vm_src in_ms vm_snk in_mk vm_sq in_mq
-+ fo_h fb_h fo_l fb_l fo_ms fb_ms fo_mk fb_mk i(vdd_h) i(vdd_l) i(vdd_ms) i(vdd_mk)
+save vh in_h vl in_l vm_src in_ms vm_snk in_mk vm_sq in_mq vm_0 in_m0
++ fo_h fb_h fo_l fb_l fo_ms fb_ms fo_mk fb_mk i(vdd_h) i(vdd_l) i(vdd_ms) i(vdd_mk) i(vdd_mq)
++ i(vdd_m0)
 
 * DC ERROR AND SUPPLY CURRENT
 op
@@ -104,19 +116,23 @@ let vmid_err_mv = vmid_src_mv
 if abs(vmid_snk_mv) > abs(vmid_src_mv)
   let vmid_err_mv = vmid_snk_mv
 end
+let vmid_idle_mv = 1000*(v(vm_0) - v(in_m0))
 * Bias currents are counted with the block. An IBN block takes its bias from upstream, so the
 * source is added, and the two load cases of the mid follower are averaged.
 let ifol_n_ua = 1e6*(@ibn_h[dc] - i(vdd_h))
 let ifol_p_ua = -1e6*i(vdd_l)
 let ifol_mid_ua = 1e6*(@ibn_ms[dc] - (i(vdd_ms) + i(vdd_mk))/2)
+let ifol_mid_idle_ua = 1e6*(@ibn_m0[dc] - i(vdd_m0))
 echo vh_err_mv = $&vh_err_mv
 echo vl_err_mv = $&vl_err_mv
 echo vmid_err_mv = $&vmid_err_mv
 echo vmid_src_mv = $&vmid_src_mv
 echo vmid_snk_mv = $&vmid_snk_mv
+echo vmid_idle_mv = $&vmid_idle_mv
 echo ifol_n_ua = $&ifol_n_ua
 echo ifol_p_ua = $&ifol_p_ua
 echo ifol_mid_ua = $&ifol_mid_ua
+echo ifol_mid_idle_ua = $&ifol_mid_idle_ua
 
 * PHASE MARGIN
 ac dec 40 10 1g
@@ -185,6 +201,11 @@ meas tran vmid_end_src_mv find dev at=7.99u
 meas tran vmid_end_snk_mv find dev at=9.99u
 meas tran vmid_pk_src_mv min dev from=6u to=8u
 meas tran vmid_pk_snk_mv max dev from=8u to=10u
+meas tran vmid_mean_mv avg dev from=6u to=10u
+* Supply of the loaded copy over one period, its bias current included
+meas tran i_sq_supply avg i(vdd_mq) from=6u to=10u
+let ifol_mid_sq_ua = 1e6*(@ibn_mq[dc] - i_sq_supply)
+echo ifol_mid_sq_ua = $&ifol_mid_sq_ua
 * Settling is taken at the last point more than 1 mV from the end value of each half-period.
 let tq = time
 let nq = length(tq)
