@@ -169,6 +169,8 @@ end
 echo pm_vh_deg = $&pm_vh
 echo pm_vl_deg = $&pm_vl
 echo pm_mid_deg = $&pm_mid
+echo pm_mid_src_deg = $&pm_src
+echo pm_mid_snk_deg = $&pm_snk
 echo fu_vh_mhz = $&fu_vh
 echo fu_vl_mhz = $&fu_vl
 echo fu_mid_mhz = $&fu_src
