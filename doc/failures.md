@@ -58,6 +58,25 @@ runs at the corner named, on the schematic unless an entry says the core was ext
 - **Loop-break parts stalled a transient.** The 1 GH and 1 F parts stalled the ff_hot transient.
   They are altered to a short and an open before the transient.
 
+- **VMID follower could not sink twice the ramp current.** Its class-A sink was 1.5 I_ref
+  (3.4 uA at tt), and with FSEL high the twin switch pushes 2 I_ref into VMID in every
+  discharge phase, so the output device would cut off and VMID climb each phase. A larger
+  class-A sink would have cost 2.3 uA. The output is now class AB: a floating PMOS between
+  the gates of the output pair, biased from a small stack, fixes the product of the two gate
+  currents, so the output idles at 0.61 uA and sources or sinks well past 2 I_ref. The cell
+  draws 3.0 uA idle and 3.7 uA in service at tt, against 5.7 uA before.
+- **Idle offset of +2 to +6 mV in the first class-AB draft.** The output units at L 0.5 to 1 um
+  saw about 0.9 V of VDS against 0.3 V on their diodes, which unbalanced the control branch.
+  The PMOS units are L = 2 um, and the idle offset is -0.3 mV at tt.
+- **Fast-mode sink at ff_hot: 46 mV of error and 1.25 us to settle.** The small floating device
+  needed so much gate drive that X rose to within 60 mV of VDD and the output mirror left
+  saturation. It is now the 2/1 unit: 24 mV and 367 ns, inside the 1 us half-period. L = 4 um
+  output units (52 degrees at ff, 1.62 V), 32 output units (53 degrees at tt) and no zero
+  resistor (51 degrees) were tried and dropped.
+- **Wire estimates on floating nets.** xschem names an unlabelled net on an instance array
+  once for each element, so the wire-estimate capacitors first hung on nets of their own.
+  DA, TAIL, X, Y, NS and DC are labelled on the drawing.
+
 ## Comparators and latch
 
 - **First stage railed.** The high-gain first stage took 44 to 58 ns to leave the rail. A
