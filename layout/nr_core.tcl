@@ -1,9 +1,13 @@
 # SIZES
 # Device sizes follow the core's schematic. Units are um.
-set mirror_p_w 10            ;# MP0, MPC and MPN units
+set mirror_p_w 10            ;# MP0, MPC, MPN and MPF units
 set mirror_p_l 4
-set mirror_n_w 7             ;# MND and MNC units
+set mirror_n_w 7             ;# MND, MNC and MNF units
 set mirror_n_l 5
+set source_p_w 4             ;# source switch of each PMOS unit
+set source_p_l 0.25
+set source_n_w 2             ;# source switch of each NMOS unit
+set source_n_l 0.5
 set cascode_p_w 10           ;# MP0K, MPCK, MPNK
 set cascode_p_l 1
 set cascode_n_w 4            ;# MNDK, MNCK
@@ -14,24 +18,33 @@ set switch_n_w 1             ;# SWN, SWND
 set switch_n_l 0.15
 set pulldown_w 0.42          ;# MTRI, MNDG
 set pulldown_l 0.15
-set cap_w 25                 ;# CR1 to CR4, two columns of two
+set inverter_p_w 1           ;# MINVP, MINVN
+set inverter_p_l 0.15
+set inverter_n_w 0.42
+set inverter_n_l 0.15
+set cap_w 25                 ;# CR[3:0], two columns of two
 set cap_l 25
 
-# Each letter is a pair of units that share a drain, so the NMOS row reads
-# AABBBBAA by unit. The two PMOS rows face each other across one gate strap,
-# and every row has a dummy at each end.
-set mirror_p_rows {ABCCBA BCAACB}
-set mirror_p_nets {A NP0 B NPC C NPN}
-set mirror_p_units 8
-set mirror_n_rows {ABBA}
-set mirror_n_nets {A NND B NNC}
-set mirror_n_units 4
+# Each letter is a pair of units of one mirror that share a drain, each unit
+# with its own source switch. Every row has a dummy at each end. The PMOS rows
+# read A B C D D C B A and C D A B B A D C, so each mirror has its centroid at
+# the centre of the array.
+set mirror_p_rows {ABCDDCBA CDABBADC}
+set mirror_p_nets {A NP0 B NPC C NPN D NPC}
+set mirror_p_gates {A VSS B VSS C VSS D FSELB}
+set mirror_p_units {A 8 B 8 C 8 D 8}
+set mirror_n_rows {ABCCBA}
+set mirror_n_nets {A NND B NNC C NNC}
+set mirror_n_gates {A VDD B VDD C FSEL}
+set mirror_n_units {A 4 B 4 C 4}
 
 # PLACEMENT
 set margin 1.0               ;# device edge to guard ring centre line
-set row_pitch 11.4           ;# PMOS rows and cascodes
+set unit_gap 0.76            ;# mirror diffusion to source switch diffusion
+set pair_gap 0.43            ;# diffusion to diffusion along a row
 set cascode_n_pitch 5.3
-set ring_gap 2.0             ;# P output ring above N output ring
+set cascode_p_pitch 11.25
+set ring_gap 2.0             ;# P rings above N rings
 
 # GEOMETRY HELPERS
 proc grid {value} {
@@ -126,9 +139,16 @@ proc device {name kind model w l nf} {
     } else {
         set centre [expr {-floor(($gate_to_pad + 0.035) / 2.0 * 200.0 + 0.5) / 200.0}]
     }
+    set pitch [expr {2.0 * $half_gate + 0.29}]
     dict set devices $name [dict create cell $cell w $w l $l nf $nf \
-        pitch [expr {2.0 * $half_gate + 0.29}] centre $centre pad $gate_to_pad \
-        alternate $alternate pad_half [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]]
+        pitch $pitch centre $centre pad $gate_to_pad alternate $alternate \
+        pad_half [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}] \
+        diff_half [expr {$nf * $pitch / 2.0 + 0.145}]]
+}
+
+proc device_get {name key} {
+    global devices
+    return [dict get [dict get $devices $name] $key]
 }
 
 # Instances are placed by the centre of their device row
@@ -176,6 +196,11 @@ proc pad_y {instance f} {
 
 proc half_w {instance} {return [expr {[get $instance w] / 2.0}]}
 
+# Diffusion edge on the side away from the gate pads
+proc far_edge {instance} {
+    return [expr {[get $instance y] - [get $instance sy] * [half_w $instance]}]
+}
+
 # Gate pad of an end finger tied to the end stripe beside it
 proc dummy_tie {instance k f} {
     set xs [stripe_x $instance $k]
@@ -190,74 +215,108 @@ cellname create nr_core
 load nr_core
 snap internal
 
-device mirror_p p sky130_fd_pr__pfet_01v8 $mirror_p_w $mirror_p_l \
-    [expr {2 * [string length [lindex $mirror_p_rows 0]] + 2}]
-device mirror_n n sky130_fd_pr__nfet_01v8 $mirror_n_w $mirror_n_l \
-    [expr {2 * [string length [lindex $mirror_n_rows 0]] + 2}]
+device unit_pair_p p sky130_fd_pr__pfet_01v8 $mirror_p_w $mirror_p_l 2
+device dummy_p p sky130_fd_pr__pfet_01v8 $mirror_p_w $mirror_p_l 1
+device source_p p sky130_fd_pr__pfet_01v8 $source_p_w $source_p_l 1
+device unit_pair_n n sky130_fd_pr__nfet_01v8 $mirror_n_w $mirror_n_l 2
+device dummy_n n sky130_fd_pr__nfet_01v8 $mirror_n_w $mirror_n_l 1
+device source_n n sky130_fd_pr__nfet_01v8 $source_n_w $source_n_l 1
 device cascode_p p sky130_fd_pr__pfet_01v8 $cascode_p_w $cascode_p_l 1
 device cascode_n n sky130_fd_pr__nfet_01v8 $cascode_n_w $cascode_n_l 1
 device switch_p p sky130_fd_pr__pfet_01v8_lvt $switch_p_w $switch_p_l 2
 device switch_n n sky130_fd_pr__nfet_01v8 $switch_n_w $switch_n_l 2
 device pulldown n sky130_fd_pr__nfet_01v8 $pulldown_w $pulldown_l 1
+device inverter_p p sky130_fd_pr__pfet_01v8 $inverter_p_w $inverter_p_l 1
+device inverter_n n sky130_fd_pr__nfet_01v8 $inverter_n_w $inverter_n_l 1
 set capacitor [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
     w $cap_w l $cap_l nx 1 ny 2 bconnect 1 tconnect 1]
 
 # The patterns must hold exactly the schematic's units
-foreach {rows nets units} [list $mirror_p_rows $mirror_p_nets $mirror_p_units \
-        $mirror_n_rows $mirror_n_nets $mirror_n_units] {
-    foreach {letter net} $nets {
-        set count [regexp -all $letter [join $rows ""]]
-        if {2 * $count != $units} {
-            error "$net has [expr {2 * $count}] units in the layout, $units in the schematic"
+foreach {rows units} [list $mirror_p_rows $mirror_p_units $mirror_n_rows $mirror_n_units] {
+    foreach {letter count} $units {
+        set pairs [regexp -all $letter [join $rows ""]]
+        if {2 * $pairs != $count} {
+            error "mirror $letter has [expr {2 * $pairs}] units in the layout, $count in the schematic"
         }
     }
 }
 
 # FLOORPLAN
-# Left: the PMOS mirror array over the NMOS mirror array. Right of them the
-# cascodes with the switch pairs, then the ramp capacitor.
+# Left: the NMOS mirror array, and above it the PMOS mirror array, whose two
+# rows face each other across their source switches. A strip west of the
+# arrays holds the FSEL inverter and four risers on metal 3. East of the
+# arrays the cascodes with the switch pairs, then the ramp capacitor.
 set rail_y 0.6
+set left_x 0.6
 set gate_ext 0.13
 set pad_top_p [expr {0.32 + 0.165}]
 set pad_top_n [expr {0.275 + 0.165}]
 
-# N output ring: MNDK, MNCK above it, the pull-downs and SWN/SWND
-set y_mndk [expr {$rail_y + $margin + $cascode_n_w / 2.0 + $gate_ext}]
-set y_mnck [expr {$y_mndk + $cascode_n_pitch}]
-set n_out_top [expr {$y_mnck + $cascode_n_w / 2.0 + $pad_top_n + $margin}]
+# NMOS block: gate strap at the bottom, units, source switches, then the FSEL
+# line on metal 1 and the VDD line on metal 2 under the ring
+set y_array_n [expr {$rail_y + $margin + $pad_top_n + $mirror_n_w / 2.0}]
+set y_source_n [expr {$y_array_n + $mirror_n_w / 2.0 + $unit_gap + $source_n_w / 2.0}]
+set pad_n [expr {$y_source_n + $source_n_w / 2.0 + 0.275}]
+set y_fsel_line [expr {$pad_n + 0.75}]
+set y_vdd_line [expr {$pad_n + 1.3}]
+set n_top [expr {$pad_n + 1.9}]
 
-# P output ring: MPCK, MPNK, MP0K and SWP/SWPD
-set p_out_bottom [expr {$n_out_top + $ring_gap}]
-set y_mpck [expr {$p_out_bottom + $margin + $cascode_p_w / 2.0 + $gate_ext}]
-set y_row0 [expr {$y_mpck + $row_pitch}]
-set y_row1 [expr {$y_row0 + $row_pitch}]
-set top_y [expr {$y_row1 + $cascode_p_w / 2.0 + $pad_top_p + $margin}]
+# PMOS block: row 0 with its gate strap at the bottom, its source switches,
+# the VSS line on metal 1 and the FSELB line on metal 2, then the switches of
+# row 1 and row 1 with its strap at the top
+set p_bottom [expr {$n_top + $ring_gap}]
+set y_row0 [expr {$p_bottom + $margin + $pad_top_p + $mirror_p_w / 2.0}]
+set y_source0 [expr {$y_row0 + $mirror_p_w / 2.0 + $unit_gap + $source_p_w / 2.0}]
+set pad_0 [expr {$y_source0 + $source_p_w / 2.0 + 0.32}]
+set y_vss_line [expr {$pad_0 + 0.75}]
+set y_fselb_line [expr {$pad_0 + 1.3}]
+set pad_1 [expr {$pad_0 + 2.0}]
+set y_source1 [expr {$pad_1 + 0.32 + $source_p_w / 2.0}]
+set y_row1 [expr {$y_source1 + $source_p_w / 2.0 + $unit_gap + $mirror_p_w / 2.0}]
+set top_y [expr {$y_row1 + $mirror_p_w / 2.0 + $pad_top_p + $margin}]
 
-# Mirror arrays, west edge on the left ring line
-set left_x 0.6
-set pitch_p [dict get [dict get $devices mirror_p] pitch]
-set nf_p [dict get [dict get $devices mirror_p] nf]
-set x_array_p [expr {$left_x + $margin + 0.145 + $nf_p / 2.0 * $pitch_p}]
-set array_p_right [expr {$x_array_p + $nf_p / 2.0 * $pitch_p + 0.145 + $margin}]
-set pitch_n [dict get [dict get $devices mirror_n] pitch]
-set nf_n [dict get [dict get $devices mirror_n] nf]
-set x_array_n [expr {$left_x + $margin + 0.145 + $nf_n / 2.0 * $pitch_n}]
-set array_n_right [expr {$x_array_n + $nf_n / 2.0 * $pitch_n + 0.145 + $margin}]
-set y_array_n [expr {$rail_y + $margin + $mirror_n_w / 2.0 + $gate_ext}]
-set array_n_top [expr {$y_array_n + $mirror_n_w / 2.0 + $pad_top_n + $margin}]
-set array_p_bottom [expr {$y_row0 - $mirror_p_w / 2.0 - $gate_ext - $margin}]
+# West strip: risers for FSEL, FSELB, VSS and VGP, and the inverter, whose
+# drains sit under the FSELB riser
+set x_fsel [expr {$left_x + 1.24}]
+set x_fselb [expr {$x_fsel + 0.8}]
+set x_vss_riser [expr {$x_fselb + 0.8}]
+set x_vgp [expr {$x_vss_riser + 0.8}]
+set x_inverter [expr {$x_fselb - [device_get inverter_p pitch] / 2.0}]
+set array_left [expr {$x_vgp + 0.76}]
+
+# Unit pairs along each row
+foreach kind {p n} {
+    set pair_half($kind) [device_get unit_pair_$kind diff_half]
+    set dummy_half($kind) [device_get dummy_$kind diff_half]
+    set pair_pitch($kind) [expr {2.0 * $pair_half($kind) + $pair_gap}]
+    set x_first($kind) [expr {$array_left + 2.0 * $dummy_half($kind) + $pair_gap + $pair_half($kind)}]
+    set row_pairs($kind) [string length [lindex [set mirror_${kind}_rows] 0]]
+    set x_last($kind) [expr {$x_first($kind) + ($row_pairs($kind) - 1) * $pair_pitch($kind)}]
+    set array_right($kind) [expr {$x_last($kind) + $pair_half($kind) + $pair_gap \
+        + 2.0 * $dummy_half($kind) + $margin}]
+}
+set array_p_right $array_right(p)
+set array_n_right $array_right(n)
 
 # Columns east of the arrays
 set riser_pitch 0.8          ;# metal 3 risers that join the rows of the PMOS array
-set out_left [expr {$array_p_right + 1.6}]
+set out_left [expr {max($array_p_right, $array_n_right) + 1.6}]
 set x_cascode [expr {$out_left + $margin + 0.145 + 0.645}]
 set x_ndg [expr {$x_cascode + 0.645 + 1.2}]
 set x_node [expr {$x_ndg + 1.0}]
 set x_switch [expr {$x_ndg + 4.8}]
 set out_right [expr {$x_switch + 2.0}]
 
+# Cascodes: MNDK and MNCK in the N output ring, MPCK, MPNK and MP0K in the P
+# output ring, MPCK lowest beside the switch pair
+set y_mndk [expr {$rail_y + $margin + $cascode_n_w / 2.0 + $gate_ext}]
+set y_mnck [expr {$y_mndk + $cascode_n_pitch}]
+set y_mpck [expr {$p_bottom + $margin + $cascode_p_w / 2.0 + $gate_ext}]
+set y_mpnk [expr {$y_mpck + $cascode_p_pitch}]
+set y_mp0k [expr {$y_mpnk + $cascode_p_pitch}]
+
 # Switch pairs sit low in the P ring and level with MNCK in the N ring
-set y_swp [expr {$p_out_bottom + 1.85}]
+set y_swp [expr {$p_bottom + 1.85}]
 set y_swn $y_mnck
 
 # Ramp capacitor, two columns of two, top plates outward
@@ -267,12 +326,33 @@ set x_cap_right [expr {$x_cap_left + 26.86}]
 set y_cap 27.5
 
 # PLACE DEVICES
-place array_p0 mirror_p $x_array_p $y_row0
-place array_p1 mirror_p $x_array_p $y_row1 v
-place array_n mirror_n $x_array_n $y_array_n
+# Mirror rows face away from their source switches, so each unit's source
+# stripe runs straight into its switch
+proc place_row {tag kind pattern y orient y_source source_orient} {
+    global x_first pair_pitch pair_half dummy_half pair_gap
+    set pitch [device_get source_$kind pitch]
+    set unit_stripe [device_get unit_pair_$kind pitch]
+    for {set p 0} {$p < [string length $pattern]} {incr p} {
+        set x [expr {$x_first($kind) + $p * $pair_pitch($kind)}]
+        place ${tag}_$p unit_pair_$kind $x $y $orient
+        place ${tag}_${p}a source_$kind [expr {$x - $unit_stripe + $pitch / 2.0}] $y_source $source_orient
+        place ${tag}_${p}b source_$kind [expr {$x + $unit_stripe - $pitch / 2.0}] $y_source $source_orient
+    }
+    set offset [expr {$pair_half($kind) + $pair_gap + $dummy_half($kind)}]
+    place ${tag}_west dummy_$kind [expr {$x_first($kind) - $offset}] $y $orient
+    place ${tag}_east dummy_$kind [expr {$x_first($kind) + ([string length $pattern] - 1) \
+        * $pair_pitch($kind) + $offset}] $y $orient
+}
+
+place_row row0 p [lindex $mirror_p_rows 0] $y_row0 v $y_source0 ""
+place_row row1 p [lindex $mirror_p_rows 1] $y_row1 "" $y_source1 v
+place_row rown n [lindex $mirror_n_rows 0] $y_array_n v $y_source_n ""
+place inverter_p inverter_p $x_inverter $y_source0
+place inverter_n inverter_n $x_inverter $y_source_n
+
 place mpck cascode_p $x_cascode $y_mpck h
-place mpnk cascode_p $x_cascode $y_row0 h
-place mp0k cascode_p $x_cascode $y_row1 h
+place mpnk cascode_p $x_cascode $y_mpnk h
+place mp0k cascode_p $x_cascode $y_mp0k h
 place mndk cascode_n $x_cascode $y_mndk h
 place mnck cascode_n $x_cascode $y_mnck h
 place swp switch_p $x_switch $y_swp
@@ -288,108 +368,212 @@ getcell $capacitor child 0 0 h
 select clear
 
 # GUARD RINGS
-ring n $left_x $array_p_bottom $array_p_right $top_y
-ring n $out_left $p_out_bottom $out_right $top_y
-ring p $left_x $rail_y $array_n_right $array_n_top
-ring p $out_left $rail_y $out_right $n_out_top
-# one well under both PMOS rings
-rect nwell [expr {$array_p_right - 0.3}] [expr {$array_p_bottom - 0.265}] \
+ring n $left_x $p_bottom $array_p_right $top_y
+ring n $out_left $p_bottom $out_right $top_y
+ring p $left_x $rail_y $array_n_right $n_top
+ring p $out_left $rail_y $out_right $n_top
+# The separate PMOS devices need one well between them, and one well joins
+# both PMOS rings
+rect nwell $left_x $p_bottom $array_p_right $top_y
+rect nwell [expr {$array_p_right - 0.3}] [expr {$p_bottom - 0.265}] \
     [expr {$out_left + 0.3}] [expr {$top_y + 0.265}]
 
 # SUPPLY RAILS
 hwire m1 $left_x $out_right $top_y 1.0
 hwire m1 $left_x [expr {$x_cap_left + 14.0}] $rail_y 1.0
 
-# MIRROR ARRAY WIRING
-# Sources and dummies run out to the ring on metal 1, drains to metal 2
-# buses, one a net and a row. Gate pads of the active fingers form one strap.
+# MIRROR ROWS
+# Drains go to metal 2 buses, one a net and a row. Sources run on metal 1 into
+# their switches. The switches' supply stripes join a metal 2 bus over the
+# switch row, which also takes the dummies.
 set bus_width 0.8
 set bus_offsets_p {NP0 3.3 NPC 0.0 NPN -3.3}
-set bus_offsets_n {NND -1.5 NNC 3.07}
+set bus_y_n {NND 0 NNC 0}
+dict set bus_y_n NND [expr {$rail_y + 3.2}]
+dict set bus_y_n NNC [expr {$rail_y + 7.6}]
 set riser_x [dict create \
     NP0 [expr {$array_p_right - 0.6}] \
     NPN [expr {$array_p_right - 0.6 + $riser_pitch}] \
     NPC [expr {$array_p_right - 0.6 + 2 * $riser_pitch}]]
 
-# PMOS rows
-foreach instance {array_p0 array_p1} pattern $mirror_p_rows {
-    set y [get $instance y]
-    set sy [get $instance sy]
-    set half [half_w $instance]
-    set ring_y [expr {$sy > 0 ? $array_p_bottom : $top_y}]
-    set nf [get $instance nf]
-    # sources, end drains and dummy gates on VDD
-    for {set k 0} {$k <= $nf} {incr k} {
-        if {$k % 2 == 1 || $k == 0 || $k == $nf} {
-            vwire m1 [stripe_x $instance $k] $ring_y [expr {$y - $sy * ($half - 0.2)}] 0.23
-        }
+# Gate pads of the source switches: the tied gate by a metal 1 stub to a
+# metal 1 line, the FSEL or FSELB gate by a via and a metal 2 stub to a metal 2
+# line. The via sits beyond the pad so that its metal 1 clears the stripes.
+set line_ends [dict create]
+
+proc switch_gate {instance net on_m1 y_line} {
+    global line_ends
+    set xg [finger_x $instance 0]
+    set yp [pad_y $instance 0]
+    set out [expr {[get $instance sy]}]
+    set half [get $instance pad_half]
+    if {$on_m1} {
+        rect m1 [expr {$xg - $half}] [expr {$yp - $out * 0.115}] [expr {$xg + $half}] $y_line
+    } else {
+        set yv [expr {$yp + $out * 0.2}]
+        via1 $xg $yv
+        vwire m2 $xg $yv $y_line 0.26
     }
-    foreach {k f} [list 0 0 $nf [expr {$nf - 1}]] {
-        dummy_tie $instance $k $f
+    if {![dict exists $line_ends $net]} {
+        dict set line_ends $net [list $xg $xg]
     }
-    # drains to the buses
-    foreach {net offset} $bus_offsets_p {
-        set bus_y [expr {$y + $offset}]
-        set first ""
-        for {set p 0} {$p < [string length $pattern]} {incr p} {
-            if {[dict get $mirror_p_nets [string index $pattern $p]] ne $net} continue
-            set xs [stripe_x $instance [expr {2 * $p + 2}]]
-            via1 $xs $bus_y
-            if {$first eq ""} {set first $xs}
-        }
-        dict set bus_y_of $instance $net $bus_y
-        hwire m2 [expr {$first - 0.13}] [expr {[dict get $riser_x $net] + 0.2}] $bus_y $bus_width
-    }
+    lassign [dict get $line_ends $net] west east
+    dict set line_ends $net [list [expr {min($west, $xg)}] [expr {max($east, $xg)}]]
 }
 
-# One gate strap between the two rows
-set strap_bottom [expr {[pad_y array_p0 1] - 0.115}]
-set strap_top [expr {[pad_y array_p1 1] + 0.115}]
-set strap_west [expr {[finger_x array_p0 1] - [get array_p0 pad_half]}]
-set strap_east [expr {[finger_x array_p0 [expr {$nf_p - 2}]] + [get array_p0 pad_half]}]
-rect m1 $strap_west $strap_bottom $strap_east $strap_top
-set y_vgp [expr {($strap_bottom + $strap_top) / 2.0}]
-via1 [expr {$strap_west + 0.3}] $y_vgp
-hwire m2 0 [expr {$strap_west + 0.43}] $y_vgp 0.4
-
-# Rows joined by metal 3 risers east of the array
-foreach net {NP0 NPN NPC} {
-    set xr [dict get $riser_x $net]
-    set y0 [dict get $bus_y_of array_p0 $net]
-    set y1 [dict get $bus_y_of array_p1 $net]
-    via2 $xr $y0
-    via2 $xr $y1
-    vwire m3 $xr $y0 $y1 0.4
-}
-
-# NMOS row
-set instance array_n
-set y $y_array_n
-set half [half_w $instance]
-for {set k 0} {$k <= $nf_n} {incr k} {
-    if {$k % 2 == 1 || $k == 0 || $k == $nf_n} {
-        vwire m1 [stripe_x $instance $k] $rail_y [expr {$y - ($half - 0.2)}] 0.23
-    }
-}
-foreach {k f} [list 0 0 $nf_n [expr {$nf_n - 1}]] {
-    dummy_tie $instance $k $f
-}
-set pattern [lindex $mirror_n_rows 0]
-foreach {net offset} $bus_offsets_n {
-    set bus_y [expr {$y + $offset}]
-    set first ""
+proc unit_row {tag kind pattern nets gates m1_net y_bus} {
+    global bus_y_of
+    set rail_bus_west ""
     for {set p 0} {$p < [string length $pattern]} {incr p} {
-        if {[dict get $mirror_n_nets [string index $pattern $p]] ne $net} continue
-        set xs [stripe_x $instance [expr {2 * $p + 2}]]
-        via1 $xs $bus_y
-        if {$first eq ""} {set first $xs}
+        set letter [string index $pattern $p]
+        set pair ${tag}_$p
+        set net [dict get $nets $letter]
+        set gate [dict get $gates $letter]
+        # drain to its bus
+        via1 [stripe_x $pair 1] [dict get $bus_y_of $tag $net]
+        # each source into its switch
+        foreach side {a b} k {0 2} {
+            set switch ${pair}$side
+            set xs [stripe_x $pair $k]
+            vwire m1 $xs [expr {[far_edge $pair] + [get $pair sy] * 0.2}] \
+                [expr {[far_edge $switch] - [get $pair sy] * 0.2}] 0.23
+            set supply [expr {$side eq "a" ? 1 : 0}]
+            via1 [stripe_x $switch $supply] $y_bus
+            switch_gate $switch $gate [expr {$gate eq $m1_net}] [line_y $gate]
+        }
     }
-    dict set bus_y_of array_n $net $bus_y
+    # dummies: gate to a stripe, both stripes to the supply bus
+    foreach dummy [list ${tag}_west ${tag}_east] {
+        dummy_tie $dummy 0 0
+        foreach k {0 1} {
+            set xs [stripe_x $dummy $k]
+            vwire m1 $xs [expr {[far_edge $dummy] + [get $dummy sy] * 0.2}] [expr {$y_bus - 0.2 * [get $dummy sy]}] 0.23
+            via1 $xs $y_bus
+        }
+    }
 }
-set n_strap_west [expr {[finger_x array_n 1] - [get array_n pad_half]}]
-set n_strap_east [expr {[finger_x array_n [expr {$nf_n - 2}]] + [get array_n pad_half]}]
-set y_ndg_strap [pad_y array_n 1]
-rect m1 $n_strap_west [expr {$y_ndg_strap - 0.115}] $n_strap_east [expr {$y_ndg_strap + 0.115}]
+
+proc line_y {net} {
+    global y_vss_line y_fselb_line y_fsel_line y_vdd_line
+    return [dict get [list VSS $y_vss_line FSELB $y_fselb_line FSEL $y_fsel_line VDD $y_vdd_line] $net]
+}
+
+# Bus heights, then the rows
+foreach tag {row0 row1} y [list $y_row0 $y_row1] {
+    foreach {net offset} $bus_offsets_p {
+        dict set bus_y_of $tag $net [expr {$y + $offset}]
+    }
+}
+foreach net {NND NNC} {
+    dict set bus_y_of rown $net [dict get $bus_y_n $net]
+}
+unit_row row0 p [lindex $mirror_p_rows 0] $mirror_p_nets $mirror_p_gates VSS $y_source0
+unit_row row1 p [lindex $mirror_p_rows 1] $mirror_p_nets $mirror_p_gates VSS $y_source1
+unit_row rown n [lindex $mirror_n_rows 0] $mirror_n_nets $mirror_n_gates FSEL $y_source_n
+
+# Drain buses, from the first drain of the net eastward
+foreach tag {row0 row1 rown} pattern [list {*}$mirror_p_rows {*}$mirror_n_rows] \
+        nets [list $mirror_p_nets $mirror_p_nets $mirror_n_nets] {
+    set first [dict create]
+    for {set p [expr {[string length $pattern] - 1}]} {$p >= 0} {incr p -1} {
+        dict set first [dict get $nets [string index $pattern $p]] [stripe_x ${tag}_$p 1]
+    }
+    dict set bus_first $tag $first
+}
+foreach tag {row0 row1} {
+    foreach net {NP0 NPC NPN} {
+        hwire m2 [expr {[dict get $bus_first $tag $net] - 0.13}] [expr {[dict get $riser_x $net] + 0.2}] \
+            [dict get $bus_y_of $tag $net] $bus_width
+    }
+}
+
+# Supply buses over the switch rows, joined to the ring's east side
+set west_stripe_p [expr {[stripe_x row0_west 0] - 0.13}]
+foreach y [list $y_source0 $y_source1] {
+    hwire m2 $west_stripe_p $array_p_right $y 0.3
+    via1 [expr {$array_p_right - 0.1}] $y
+}
+hwire m2 [expr {[stripe_x rown_west 0] - 0.13}] $array_n_right $y_source_n 0.3
+via1 [expr {$array_n_right - 0.1}] $y_source_n
+
+# Gate straps: every pad of a row's unit pairs on one metal 1 strap, widened
+# away from the devices to take a via
+proc strap {tag pattern} {
+    set last ${tag}_[expr {[string length $pattern] - 1}]
+    set west [expr {[finger_x ${tag}_0 0] - [get ${tag}_0 pad_half]}]
+    set east [expr {[finger_x $last 1] + [get $last pad_half]}]
+    set y [pad_y ${tag}_0 0]
+    set out [get ${tag}_0 sy]
+    rect m1 $west [expr {$y - $out * 0.115}] $east [expr {$y + $out * 0.3}]
+    return [list $west $east [expr {$y + $out * 0.1}]]
+}
+lassign [strap row0 [lindex $mirror_p_rows 0]] vgp_west0 - y_vgp0
+lassign [strap row1 [lindex $mirror_p_rows 1]] vgp_west1 - y_vgp1
+lassign [strap rown [lindex $mirror_n_rows 0]] - n_strap_east y_ndg_strap
+
+# VGP: both straps to the riser, which runs up to the port at the top edge
+foreach y [list $y_vgp0 $y_vgp1] west [list $vgp_west0 $vgp_west1] {
+    via1 [expr {$west + 0.3}] $y
+    hwire m2 [expr {$x_vgp - 0.2}] [expr {$west + 0.43}] $y 0.3
+    via2 $x_vgp $y
+}
+vwire m3 $x_vgp [expr {$y_vgp0 - 0.2}] [expr {$top_y + 0.5}] 0.4
+
+# SWITCH GATE LINES
+# PMOS: VSS on metal 1 from its riser, FSELB on metal 2 from its riser.
+# NMOS: FSEL on metal 1 from its riser, VDD on metal 2 up to the P ring.
+lassign [dict get $line_ends VSS] - east
+hwire m1 [expr {$x_vss_riser - 0.2}] [expr {$east + 0.2}] $y_vss_line 0.3
+stack $x_vss_riser $y_vss_line m3
+lassign [dict get $line_ends FSELB] - east
+hwire m2 [expr {$x_fselb - 0.2}] [expr {$east + 0.13}] $y_fselb_line 0.3
+via2 $x_fselb $y_fselb_line
+lassign [dict get $line_ends FSEL] - east
+hwire m1 [expr {$x_fsel - 0.2}] [expr {$east + 0.2}] $y_fsel_line 0.3
+stack $x_fsel $y_fsel_line m3
+lassign [dict get $line_ends VDD] west east
+hwire m2 [expr {$west - 0.13}] [expr {$east + 0.13}] $y_vdd_line 0.3
+foreach x [list $west $east] {
+    vwire m2 $x $y_vdd_line [expr {$p_bottom + 0.15}] 0.3
+    via1 $x $p_bottom
+}
+
+# N-TAP
+# A tap line across the middle of the PMOS block keeps every p-diffusion
+# within 15 um of a tap. Its local interconnect meets the ring's sides.
+set y_tap [expr {($pad_0 + $pad_1) / 2.0}]
+rect li $left_x [expr {$y_tap - 0.085}] $array_p_right [expr {$y_tap + 0.085}]
+rect nsc [expr {$left_x + 0.3}] [expr {$y_tap - 0.085}] [expr {$array_p_right - 0.3}] [expr {$y_tap + 0.085}]
+rect nsd $left_x [expr {$y_tap - 0.085}] $array_p_right [expr {$y_tap + 0.085}]
+
+# VSS riser from the N ring's top side
+stack $x_vss_riser $n_top m3
+vwire m3 $x_vss_riser [expr {$n_top - 0.2}] [expr {$y_vss_line + 0.2}] 0.4
+
+# FSEL INVERTER
+# Sources to the rings' west sides, drains up the FSELB riser, gates from the
+# FSEL riser
+foreach instance {inverter_p inverter_n} {
+    set y [get $instance y]
+    hwire m1 $left_x [stripe_x $instance 0] $y 0.23
+    set xd [stripe_x $instance 1]
+    set yd [expr {[far_edge $instance] - 0.4}]
+    vwire m1 $xd [expr {[far_edge $instance] + 0.1}] [expr {$yd - 0.13}] 0.23
+    stack $xd $yd m3
+}
+set fselb_bottom [expr {[far_edge inverter_n] - 0.6}]
+vwire m3 $x_fselb $fselb_bottom [expr {$y_fselb_line + 0.2}] 0.4
+# NMOS gate straight up to the FSEL line
+set xg [finger_x inverter_n 0]
+rect m1 [expr {$xg - [get inverter_n pad_half]}] [expr {[pad_y inverter_n 0] - 0.115}] \
+    [expr {$xg + [get inverter_n pad_half]}] $y_fsel_line
+# PMOS gate over to the riser on metal 2
+set xg [finger_x inverter_p 0]
+set y_gate_p [expr {[pad_y inverter_p 0] + 0.2}]
+via1 $xg $y_gate_p
+hwire m2 [expr {$x_fsel - 0.2}] [expr {$xg + 0.13}] $y_gate_p 0.3
+via2 $x_fsel $y_gate_p
+vwire m3 $x_fsel [expr {$rail_y - 0.6}] [expr {$y_gate_p + 0.2}] 0.4
 
 # CASCODES
 # Sources face west, drains east. One metal 1 line through the channels
@@ -406,48 +590,54 @@ vwire m1 $x_cascode $y_vcn_via [expr {[pad_y mnck 0] + 0.115}] 0.3
 via1 $x_cascode $y_vcn_via
 vwire m2 $x_cascode $y_vcn_via [expr {$rail_y - 0.6}] 0.3
 
-# PMOS drain buses into the cascode sources
-set y_np0 [dict get $bus_y_of array_p1 NP0]
+# Rows joined by metal 3 risers east of the array
+foreach net {NP0 NPN NPC} {
+    set xr [dict get $riser_x $net]
+    set y0 [dict get $bus_y_of row0 $net]
+    set y1 [dict get $bus_y_of row1 $net]
+    via2 $xr $y0
+    via2 $xr $y1
+    vwire m3 $xr $y0 $y1 0.4
+}
+
+# PMOS drain buses into the cascode sources: row 1's NP0 bus and row 0's NPC
+# bus run on, NPN leaves its riser level with MPNK
+set y_np0 [dict get $bus_y_of row1 NP0]
 hwire m2 [dict get $riser_x NP0] [expr {$source_x(mp0k) + 0.13}] $y_np0 $bus_width
 via1 $source_x(mp0k) $y_np0
-set y_npn [dict get $bus_y_of array_p0 NPN]
-hwire m2 [dict get $riser_x NPN] [expr {$source_x(mpnk) + 0.13}] $y_npn $bus_width
-via1 $source_x(mpnk) $y_npn
-set y_npc $y_mpck
-vwire m3 [dict get $riser_x NPC] $y_npc [dict get $bus_y_of array_p0 NPC] 0.4
-via2 [dict get $riser_x NPC] $y_npc
-hwire m2 [dict get $riser_x NPC] [expr {$source_x(mpck) + 0.13}] $y_npc 0.5
+set y_npc [dict get $bus_y_of row0 NPC]
+hwire m2 [dict get $riser_x NPC] [expr {$source_x(mpck) + 0.13}] $y_npc $bus_width
 via1 $source_x(mpck) $y_npc
+via2 [dict get $riser_x NPN] $y_mpnk
+hwire m2 [dict get $riser_x NPN] [expr {$source_x(mpnk) + 0.13}] $y_mpnk 0.5
+via1 $source_x(mpnk) $y_mpnk
 
 # NMOS drain buses into the cascode sources
 foreach {net instance} {NND mndk NNC mnck} {
-    set bus_y [dict get $bus_y_of array_n $net]
-    set first [stripe_x array_n 2]
-    hwire m2 [expr {$first - 0.13}] [expr {$source_x($instance) + 0.13}] $bus_y 0.6
+    set bus_y [dict get $bus_y_of rown $net]
+    hwire m2 [expr {[dict get $bus_first rown $net] - 0.13}] [expr {$source_x($instance) + 0.13}] $bus_y 0.6
     via1 $source_x($instance) $bus_y
 }
 
 # NODE
-set y_node [expr {$y_row1 + 4.0}]
+set y_node [expr {$y_mp0k + 4.0}]
 via1 $drain_x(mp0k) $y_node
 hwire m2 [expr {$drain_x(mp0k) - 0.13}] [expr {$x_node + 0.15}] $y_node 0.3
 vwire m2 $x_node $y_node [expr {$top_y + 0.5}] 0.3
 
 # NDG: MPNK drain, MNDK drain, the NMOS gate strap and MNDG
-via1 $drain_x(mpnk) $y_row0
-hwire m2 [expr {$drain_x(mpnk) - 0.13}] [expr {$x_ndg + 0.2}] $y_row0 0.3
-via2 $x_ndg $y_row0
-vwire m3 $x_ndg $y_mndk $y_row0 0.4
+via1 $drain_x(mpnk) $y_mpnk
+hwire m2 [expr {$drain_x(mpnk) - 0.13}] [expr {$x_ndg + 0.2}] $y_mpnk 0.3
+via2 $x_ndg $y_mpnk
+vwire m3 $x_ndg [expr {$y_ndg_strap - 0.2}] $y_mpnk 0.4
 via1 $drain_x(mndk) $y_mndk
 set x_mndg_drain [stripe_x mndg 0]
 via1 $x_mndg_drain $y_mndk
 hwire m2 [expr {$drain_x(mndk) - 0.13}] [expr {$x_mndg_drain + 0.13}] $y_mndk 0.3
 via2 $x_ndg $y_mndk
-set y_ndg_run [expr {$array_n_top + 1.2}]
 set x_ndg_strap [expr {$n_strap_east - 0.4}]
 stack $x_ndg_strap $y_ndg_strap m3
-vwire m3 $x_ndg_strap $y_ndg_strap [expr {$y_ndg_run + 0.2}] 0.4
-hwire m3 [expr {$x_ndg_strap - 0.2}] [expr {$x_ndg + 0.2}] $y_ndg_run 0.4
+hwire m3 [expr {$x_ndg_strap - 0.2}] [expr {$x_ndg + 0.2}] $y_ndg_strap 0.4
 
 # SWITCH PAIRS
 # SWP and SWN drain TRI on the west stripe, the twins drain VMID on the east
@@ -481,7 +671,7 @@ vwire m1 $tri_n_x [expr {$y_swn + 0.3}] [expr {$y_swn + 1.45}] 0.23
 via1 $tri_n_x [expr {$y_swn + 1.3}]
 rect m2 [expr {min($tri_n_x, $tri_p_x) - 0.13}] [expr {$y_swn + 1.3}] \
     [expr {max($tri_n_x, $tri_p_x) + 0.13}] [expr {$y_swp - 1.1}]
-set y_tri_run [expr {$n_out_top + $ring_gap / 2.0}]
+set y_tri_run [expr {$n_top + $ring_gap / 2.0}]
 via2 [expr {($tri_p_x + $tri_n_x) / 2.0}] $y_tri_run
 hwire m3 [expr {($tri_p_x + $tri_n_x) / 2.0}] $x_tri_drop $y_tri_run 0.4
 via3 $x_tri_drop $y_tri_run
@@ -544,12 +734,13 @@ hwire m4 [expr {$x_cap_left - 0.99}] [expr {$x_cap_right + 0.99}] $bridge_y 0.6
 # PORTS
 label_port VDD m1 $left_x [expr {$top_y - 0.3}] [expr {$left_x + 2.0}] [expr {$top_y + 0.3}]
 label_port VSS m1 $left_x [expr {$rail_y - 0.3}] [expr {$left_x + 2.0}] [expr {$rail_y + 0.3}]
-label_port VGP m2 0 [expr {$y_vgp - 0.2}] 0.4 [expr {$y_vgp + 0.2}]
+label_port VGP m3 [expr {$x_vgp - 0.2}] [expr {$top_y + 0.1}] [expr {$x_vgp + 0.2}] [expr {$top_y + 0.5}]
 label_port VCP m2 [expr {$x_cascode - 0.15}] [expr {$top_y + 0.1}] [expr {$x_cascode + 0.15}] [expr {$top_y + 0.5}]
 label_port NODE m2 [expr {$x_node - 0.15}] [expr {$top_y + 0.1}] [expr {$x_node + 0.15}] [expr {$top_y + 0.5}]
 label_port SWP_G m2 [expr {[finger_x swp 0] - 0.15}] [expr {$top_y + 0.1}] [expr {[finger_x swp 0] + 0.15}] [expr {$top_y + 0.5}]
 label_port SWPD_G m2 [expr {[finger_x swp 1] - 0.15}] [expr {$top_y + 0.1}] [expr {[finger_x swp 1] + 0.15}] [expr {$top_y + 0.5}]
 label_port VCN m2 [expr {$x_cascode - 0.15}] [expr {$rail_y - 0.6}] [expr {$x_cascode + 0.15}] [expr {$rail_y - 0.2}]
+label_port FSEL m3 [expr {$x_fsel - 0.2}] [expr {$rail_y - 0.6}] [expr {$x_fsel + 0.2}] [expr {$rail_y - 0.2}]
 label_port PD m2 [expr {$x_pd - 0.15}] [expr {$rail_y - 0.6}] [expr {$x_pd + 0.15}] [expr {$rail_y - 0.2}]
 label_port SWN_G m2 [expr {[finger_x swn 0] - 0.15}] [expr {$rail_y - 0.6}] [expr {[finger_x swn 0] + 0.15}] [expr {$rail_y - 0.2}]
 label_port SWND_G m3 [expr {[finger_x swn 1] - 0.15}] [expr {$rail_y - 0.6}] [expr {[finger_x swn 1] + 0.15}] [expr {$rail_y - 0.2}]
