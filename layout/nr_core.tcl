@@ -388,9 +388,8 @@ hwire m1 $left_x [expr {$x_cap_left + 14.0}] $rail_y 1.0
 # switch row, which also takes the dummies.
 set bus_width 0.8
 set bus_offsets_p {NP0 3.3 NPC 0.0 NPN -3.3}
-set bus_y_n {NND 0 NNC 0}
-dict set bus_y_n NND [expr {$rail_y + 3.2}]
-dict set bus_y_n NNC [expr {$rail_y + 7.6}]
+# NMOS buses at heights that the cascodes' source stripes also span
+set bus_y_n [dict create NND [expr {$rail_y + 3.2}] NNC [expr {$rail_y + 7.6}]]
 set riser_x [dict create \
     NP0 [expr {$array_p_right - 0.6}] \
     NPN [expr {$array_p_right - 0.6 + $riser_pitch}] \
@@ -405,7 +404,7 @@ proc switch_gate {instance net on_m1 y_line} {
     global line_ends
     set xg [finger_x $instance 0]
     set yp [pad_y $instance 0]
-    set out [expr {[get $instance sy]}]
+    set out [get $instance sy]
     set half [get $instance pad_half]
     if {$on_m1} {
         rect m1 [expr {$xg - $half}] [expr {$yp - $out * 0.115}] [expr {$xg + $half}] $y_line
@@ -423,7 +422,6 @@ proc switch_gate {instance net on_m1 y_line} {
 
 proc unit_row {tag kind pattern nets gates m1_net y_bus} {
     global bus_y_of
-    set rail_bus_west ""
     for {set p 0} {$p < [string length $pattern]} {incr p} {
         set letter [string index $pattern $p]
         set pair ${tag}_$p
