@@ -198,6 +198,24 @@ runs at the corner named, on the schematic unless an entry says the core was ext
   it. It lowers the frequency at a given code by about 4%, which the trim absorbs, and it is
   in every extracted figure, the turnaround among them.
 
+- **Latch-up rule with a switch in every unit.** The source switches moved p-diffusion more
+  than 15 um from an n-tap in the PMOS block (LU.3, 52 errors). An n-tap line runs across the
+  middle of the block.
+- **Tied-on NMOS switch gates left floating.** The first script drew the VDD gates of the NMOS
+  source switches to the FSEL metal 1 line, and LVS found eight floating gates. The metal 1
+  line is named for each array.
+- **Bias currents rose with the source switches.** MP0's switch drop moves VGP and every bias
+  mirrored from it. With 4/0.5 switches the schematic drew 0.59 uA more at tt, and the 4/0.25
+  switch leaves 0.31 uA (extracted). LVT switches would leak 67 to 99 nA at ff_hot, so the
+  switches are pfet_01v8, leaking 8 pA a unit there.
+- **Planted layout fault too weak for the larger core.** The old long-way route of XP gave
+  31 fF and 2.98 mV at tt, inside the 3 mV row. The fault's runs under the plates were widened
+  and its return moved higher: 42.8 fF and 3.78 mV at tt, with DRC and LVS still clean.
+- **Fast-mode benches read the slow mode.** The command benches wrote the corner's carrier
+  ahead of the deck, where the fixture's default `.param fsel=0` came later and won, since the
+  last definition holds in ngspice. A fast glitch run read 1.7094 mV on 4.0 us periods. The run
+  parameters now follow the deck's defaults.
+
 ## Model and jitter
 
 - **DC sweeps of the ramp generator needed gmin stepping at every point.** A sweep of TRI with
