@@ -17,8 +17,8 @@ import sys
 import numpy as np
 
 from . import model
-from .model_bench import ModelRunError, ramp_parameters
-from .trim import TrimError, corner_environment, simulator, search
+from .model_bench import MODES, ModelRunError, ramp_parameters
+from .trim import TrimError, corner_environment, trimmed
 from .waveform import MeasureError, crossings, load_wrdata
 
 # A whole number of the deck's 20 ns maximum step: at 50 ns the source held one value for the
@@ -42,12 +42,9 @@ def periods(folder):
 def main():
     try:
         env = corner_environment()
-        sim = simulator(env)
         vdd, temp, folder = env["vdd"], env["temp"], env["folder"]
-        code, _, _ = search(sim)
-        print(f"code = {code}")
-        print(f"fsel = {env['fsel']}")
-        params, noise = ramp_parameters(folder, sim.run("model_ramp", code, vdd, temp))
+        sim, code = trimmed(env)
+        params, noise = ramp_parameters(folder, sim.run("model_ramp", code, vdd, temp), MODES[env["fsel"]])
         freq = noise["freq"]
         band = (freq >= BAND[0]) & (freq <= BAND[1])
         level = float(np.mean(0.5 * (noise["chg"][band] + noise["dis"][band])))

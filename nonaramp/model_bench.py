@@ -1,13 +1,3 @@
-"""The model at the corner and at the code that the trim search finds, against one whole-macro
-transistor run at the same corner and code.
-
-    python3 -m nonaramp.model_bench
-
-Block runs: model_ramp (ramp currents and capacitance, thresholds, .noise densities) and
-model_delay (comparator and latch delays at the ramp's own slopes). Prints the model's
-frequency, duty, peak-to-peak and jitter (an estimate from .noise), the transistors' beside
-them, and freq_err_pct. Writes the model's carrier spectrum to spectrum.csv in the run folder.
-"""
 import math
 import os
 import sys
@@ -15,7 +5,7 @@ import sys
 import numpy as np
 
 from . import model
-from .trim import TrimError, corner_environment, simulator, search
+from .trim import TrimError, corner_environment, trimmed
 from .waveform import MeasureError, load_wrdata
 
 # SWEEP WINDOWS OF model_ramp, IN SECONDS
@@ -29,6 +19,12 @@ HARMONICS = 15
 NOISE_FILES = ("chg", "dis", "vh", "vl", "vhl")
 RAMP_FIGURES = ("vh_v", "vl_v", "vdd_v")
 DELAY_FIGURES = ("td_h_ns", "td_l_ns", "clk_fall_ns", "clk_rise_ns", "rounding_ns")
+TRANSISTOR_FIGURES = ("freq_khz", "duty_pct", "pp_ratio")
+
+# CARRIER MODES, INDEXED BY FSEL
+MODES = ("slow", "fast")
+SPECTRUM_CSV = "spectrum.csv"
+SPECTRUM_COLUMNS = ("mode", "harmonic", "freq_hz", "tri_v", "clk_v")
 
 
 class ModelRunError(RuntimeError):
@@ -85,39 +81,57 @@ def read_noise(path, columns=1):
     return freq, values
 
 
-def ramp_parameters(folder, figures):
-    """Thresholds, currents, capacitance and noise densities of one model_ramp run."""
-    missing = [name for name in RAMP_FIGURES if name not in figures]
+def mode_figures(figures, names, mode, run):
+    """The figures that a block run printed for one mode, under their plain names."""
+    missing = [f"{name}_{mode}" for name in names if f"{name}_{mode}" not in figures]
     if missing:
-        raise ModelRunError(f"model_ramp printed no {', '.join(missing)}")
-    vh, vl = figures["vh_v"], figures["vl_v"]
-    time, (sensed, ramp, _, _) = load_wrdata(os.path.join(folder, "sweep.txt"), 4)
+        raise ModelRunError(f"{run} printed no {', '.join(missing)}")
+    return {name: figures[f"{name}_{mode}"] for name in names}
+
+
+def ramp_parameters(folder, figures, mode):
+    """Thresholds, currents, capacitance and noise densities of one mode of a model_ramp run."""
+    levels = mode_figures(figures, RAMP_FIGURES, mode, "model_ramp")
+    vh, vl = levels["vh_v"], levels["vl_v"]
+    time, (sensed, ramp, _, _) = load_wrdata(os.path.join(folder, f"sweep_{mode}.txt"), 4)
     sensed = sensed * 1e-6
     charge = {}
     for state, sign in (("chg", -1.0), ("dis", 1.0)):
         grid, currents, capacitances = ramp_state(time, sensed, ramp, *SWEEPS[state], vl, vh, sign)
         charge[state] = effective_ramp(grid, currents, capacitances)
     c_ramp = 0.5 * (charge["chg"][0] + charge["dis"][0]) / (vh - vl)
-    params = {"vh": vh, "vl": vl, "vdd": figures["vdd_v"], "c_ramp": c_ramp,
+    params = {"vh": vh, "vl": vl, "vdd": levels["vdd_v"], "c_ramp": c_ramp,
               "i_chg": c_ramp * (vh - vl) / charge["chg"][1],
               "i_dis": c_ramp * (vh - vl) / charge["dis"][1]}
 
     noise = {}
     for name in NOISE_FILES:
-        freq, (density,) = read_noise(os.path.join(folder, f"noise_{name}.txt"))
+        freq, (density,) = read_noise(os.path.join(folder, f"noise_{name}_{mode}.txt"))
         noise[name] = density ** 2
     for name in ("chg", "dis"):
         noise[name] = noise[name] * 1e-12  # v(isense) is 1e6 V per A
     noise["freq"] = freq
     for name in ("cmp_h", "cmp_l"):
-        cmp_freq, (out, referred) = read_noise(os.path.join(folder, f"noise_{name}.txt"), 2)
+        path = os.path.join(folder, f"noise_{name}_{mode}.txt")
+        cmp_freq, (out, referred) = read_noise(path, 2)
         if cmp_freq.shape != freq.shape or np.any(referred <= 0):
-            raise ModelRunError(f"noise_{name}.txt does not match the other noise runs")
+            raise ModelRunError(f"{path} does not match the other noise runs")
         if out[0] / referred[0] < MIN_COMPARATOR_GAIN:
-            raise ModelRunError(f"noise_{name}.txt: gain {out[0] / referred[0]:.3g} to the second stage, "
+            raise ModelRunError(f"{path}: gain {out[0] / referred[0]:.3g} to the second stage, "
                                 "so the comparator was not held at its trip point")
         noise[name] = (out ** 2, out / referred)
     return params, noise
+
+
+def delay_stimulus(ramps):
+    """Parameters of the model_delay run: each mode's thresholds, slopes and currents."""
+    stimulus = {}
+    for mode, params in ramps.items():
+        stimulus.update({f"vh0_{mode}": params["vh"], f"vl0_{mode}": params["vl"],
+                         f"slope_up_{mode}": params["i_chg"] / params["c_ramp"],
+                         f"slope_down_{mode}": params["i_dis"] / params["c_ramp"],
+                         f"i_chg_{mode}": params["i_chg"], f"i_dis_{mode}": params["i_dis"]})
+    return stimulus
 
 
 # NOISE TERMS
@@ -141,21 +155,71 @@ def jitter_terms(osc, noise):
             "cmp_h_uv": sigma_h * 1e6, "cmp_l_uv": sigma_l * 1e6}
 
 
+# MODEL
+
+def predict(params, noise, delays):
+    """The model of one mode: oscillator, clock duty, jitter terms and total jitter."""
+    osc = model.Oscillator(c_ramp=params["c_ramp"], vh=params["vh"], vl=params["vl"],
+                           i_chg=params["i_chg"], i_dis=params["i_dis"],
+                           td_h=delays["td_h_ns"] * 1e-9, td_l=delays["td_l_ns"] * 1e-9)
+    duty = model.clock_duty(osc, delays["clk_fall_ns"] * 1e-9, delays["clk_rise_ns"] * 1e-9)
+    terms = jitter_terms(osc, noise)
+    jitter = model.total_jitter(terms["current"], terms["threshold"], terms["comparator"])
+    return {"osc": osc, "duty": duty, "terms": terms, "jitter": jitter}
+
+
+def frequency_error_pct(model_khz, transistor_khz):
+    if not (math.isfinite(transistor_khz) and transistor_khz > 0):
+        raise ModelRunError(f"the transistor frequency {transistor_khz} kHz is not positive")
+    return abs(model_khz / transistor_khz - 1) * 100
+
+
 # SPECTRUM
 
-def write_spectrum(path, osc, vdd, rounding, edge):
+def spectrum_rows(mode, osc, vdd, rounding, edge):
     freq, tri = model.triangle_harmonics(osc, HARMONICS, rounding)
     _, clk = model.clock_harmonics(osc, HARMONICS, vdd, edge)
+    return [{"mode": mode, "harmonic": n, "freq_hz": f, "tri_v": t, "clk_v": c}
+            for n, (f, t, c) in enumerate(zip(freq, tri, clk), start=1)]
+
+
+def write_spectrum(path, rows):
     with open(path, "w") as handle:
         handle.write("# written by nonaramp.model_bench: harmonics of TRI and CLK from the model\n")
-        handle.write("harmonic,freq_hz,tri_v,clk_v\n")
-        for n, (f, t, c) in enumerate(zip(freq, tri, clk), start=1):
-            handle.write(f"{n},{f:.6g},{t:.6g},{c:.6g}\n")
-    return tri, clk
+        handle.write(",".join(SPECTRUM_COLUMNS) + "\n")
+        for row in rows:
+            handle.write(f"{row['mode']},{row['harmonic']},{row['freq_hz']:.6g},{row['tri_v']:.6g},"
+                         f"{row['clk_v']:.6g}\n")
 
 
 def decibels(ratio):
     return 20 * math.log10(max(ratio, 1e-30))
+
+
+# OUTPUT
+
+def print_mode(mode, params, delays, result, spectrum):
+    osc, terms = result["osc"], result["terms"]
+    tri = [row["tri_v"] for row in spectrum]
+    clk = [row["clk_v"] for row in spectrum]
+    print(f"{mode}_c_ramp_pf = {params['c_ramp'] * 1e12:.5f}")
+    print(f"{mode}_i_chg_ua = {params['i_chg'] * 1e6:.5f}")
+    print(f"{mode}_i_dis_ua = {params['i_dis'] * 1e6:.5f}")
+    print(f"{mode}_vh_v = {params['vh']:.5f}")
+    print(f"{mode}_vl_v = {params['vl']:.5f}")
+    for name in DELAY_FIGURES:
+        print(f"{mode}_{name} = {delays[name]:.4f}")
+    print(f"{mode}_model_freq_khz = {osc.frequency * 1e-3:.4f}")
+    print(f"{mode}_model_duty_pct = {100 * result['duty']:.4f}")
+    print(f"{mode}_model_pp_ratio = {osc.peak_to_peak / params['vdd']:.5f}")
+    print(f"{mode}_cmp_h_noise_uv = {terms['cmp_h_uv']:.3f}")
+    print(f"{mode}_cmp_l_noise_uv = {terms['cmp_l_uv']:.3f}")
+    print(f"{mode}_jitter_current_ns = {terms['current'] * 1e9:.4f}")
+    print(f"{mode}_jitter_threshold_ns = {terms['threshold'] * 1e9:.4f}")
+    print(f"{mode}_jitter_comparator_ns = {terms['comparator'] * 1e9:.4f}")
+    print(f"{mode}_jitter_ns = {result['jitter'] * 1e9:.4f}")
+    print(f"{mode}_tri_h2_dbc = {decibels(tri[1] / tri[0]):.2f}")
+    print(f"{mode}_clk_h2_dbc = {decibels(clk[1] / clk[0]):.2f}")
 
 
 # MAIN
@@ -163,61 +227,44 @@ def decibels(ratio):
 def main():
     try:
         env = corner_environment()
-        sim = simulator(env)
         vdd, temp, folder = env["vdd"], env["temp"], env["folder"]
-        code, _, _ = search(sim)
-        print(f"code = {code}")
+        sim, code = trimmed(env)
 
-        params, noise = ramp_parameters(folder, sim.run("model_ramp", code, vdd, temp))
-        slopes = {"vh0": params["vh"], "vl0": params["vl"],
-                  "slope_up": params["i_chg"] / params["c_ramp"],
-                  "slope_down": params["i_dis"] / params["c_ramp"],
-                  "i_chg": params["i_chg"], "i_dis": params["i_dis"]}
-        delays = sim.run("model_delay", code, vdd, temp, slopes)
-        missing = [name for name in DELAY_FIGURES if name not in delays]
-        if missing:
-            raise ModelRunError(f"model_delay printed no {', '.join(missing)}")
+        # both modes from one run of each block bench
+        figures = sim.run("model_ramp", code, vdd, temp)
+        ramps = {mode: ramp_parameters(folder, figures, mode) for mode in MODES}
+        figures = sim.run("model_delay", code, vdd, temp,
+                          delay_stimulus({mode: ramps[mode][0] for mode in MODES}))
+        delays = {mode: mode_figures(figures, DELAY_FIGURES, mode, "model_delay") for mode in MODES}
 
-        osc = model.Oscillator(c_ramp=params["c_ramp"], vh=params["vh"], vl=params["vl"],
-                               i_chg=params["i_chg"], i_dis=params["i_dis"],
-                               td_h=delays["td_h_ns"] * 1e-9, td_l=delays["td_l_ns"] * 1e-9)
-        duty = model.clock_duty(osc, delays["clk_fall_ns"] * 1e-9, delays["clk_rise_ns"] * 1e-9)
-        terms = jitter_terms(osc, noise)
-        jitter = model.total_jitter(terms["current"], terms["threshold"], terms["comparator"])
-        tri, clk = write_spectrum(os.path.join(folder, "spectrum.csv"), osc, params["vdd"],
-                                  delays["rounding_ns"] * 1e-9, delays["rounding_ns"] * 1e-9)
+        results, spectra = {}, {}
+        for mode in MODES:
+            params, noise = ramps[mode]
+            results[mode] = predict(params, noise, delays[mode])
+            rounding = delays[mode]["rounding_ns"] * 1e-9
+            spectra[mode] = spectrum_rows(mode, results[mode]["osc"], params["vdd"], rounding, rounding)
+        write_spectrum(os.path.join(folder, SPECTRUM_CSV), [row for mode in MODES for row in spectra[mode]])
 
+        # transistors in the corner's own mode
+        own = MODES[env["fsel"]]
         transistors = sim.run("osc", code, vdd, temp)
-        missing = [name for name in ("freq_khz", "duty_pct", "pp_ratio") if name not in transistors]
+        missing = [name for name in TRANSISTOR_FIGURES if name not in transistors]
         if missing:
             raise ModelRunError(f"osc at code {code} printed no {', '.join(missing)}")
+        error_pct = frequency_error_pct(results[own]["osc"].frequency * 1e-3, transistors["freq_khz"])
     except (TrimError, MeasureError, ModelRunError, model.ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    freq_khz = osc.frequency * 1e-3
-    print(f"c_ramp_pf = {params['c_ramp'] * 1e12:.5f}")
-    print(f"i_chg_ua = {params['i_chg'] * 1e6:.5f}")
-    print(f"i_dis_ua = {params['i_dis'] * 1e6:.5f}")
-    print(f"vh_v = {params['vh']:.5f}")
-    print(f"vl_v = {params['vl']:.5f}")
-    for name in DELAY_FIGURES:
-        print(f"{name} = {delays[name]:.4f}")
-    print(f"model_freq_khz = {freq_khz:.4f}")
-    print(f"model_duty_pct = {100 * duty:.4f}")
-    print(f"model_pp_ratio = {osc.peak_to_peak / params['vdd']:.5f}")
+    for mode in MODES:
+        print_mode(mode, ramps[mode][0], delays[mode], results[mode], spectra[mode])
+    ratio = results["fast"]["osc"].frequency / results["slow"]["osc"].frequency
+    print(f"fast_slow_ratio = {ratio:.5f}")
     print(f"tran_freq_khz = {transistors['freq_khz']:.4f}")
     print(f"tran_duty_pct = {transistors['duty_pct']:.4f}")
     print(f"tran_pp_ratio = {transistors['pp_ratio']:.5f}")
-    print(f"cmp_h_noise_uv = {terms['cmp_h_uv']:.3f}")
-    print(f"cmp_l_noise_uv = {terms['cmp_l_uv']:.3f}")
-    print(f"jitter_current_ns = {terms['current'] * 1e9:.4f}")
-    print(f"jitter_threshold_ns = {terms['threshold'] * 1e9:.4f}")
-    print(f"jitter_comparator_ns = {terms['comparator'] * 1e9:.4f}")
-    print(f"tri_h2_dbc = {decibels(tri[1] / tri[0]):.2f}")
-    print(f"clk_h2_dbc = {decibels(clk[1] / clk[0]):.2f}")
-    print(f"jitter_ns = {jitter * 1e9:.4f}")
-    print(f"freq_err_pct = {abs(freq_khz / transistors['freq_khz'] - 1) * 100:.4f}")
+    print(f"jitter_ns = {results[own]['jitter'] * 1e9:.4f}")
+    print(f"freq_err_pct = {error_pct:.4f}")
     return 0
 
 

@@ -14,7 +14,7 @@ import os
 import sys
 
 from . import cosim
-from .trim import TrimError, corner_environment, simulator, search
+from .trim import TrimError, corner_environment, trimmed
 from .waveform import MeasureError, first_rise, load_wrdata, settled_from
 
 WITHIN_PCT = 2.0
@@ -28,11 +28,8 @@ VALID_FIGURES = ("release_mv", "fall_mv", "hysteresis_mv", "held_ua", "released_
 def main():
     try:
         env = corner_environment()
-        sim = simulator(env)
         vdd, temp, folder = env["vdd"], env["temp"], env["folder"]
-        code, _, _ = search(sim)
-        print(f"code = {code}")
-        print(f"fsel = {env['fsel']}")
+        sim, code = trimmed(env)
 
         cell = sim.run("por_cell", code, vdd, temp)
         missing = [name for name in CELL_FIGURES if name not in cell]

@@ -203,6 +203,15 @@ def search(sim):
     return find_code(lambda c: sim.frequency(c, 1.8, 27, fsel=0), sim.current_map)
 
 
+def trimmed(env):
+    """The corner's simulator and the code that the search finds, both printed with the carrier."""
+    sim = simulator(env)
+    code, _, _ = search(sim)
+    print(f"code = {code}")
+    print(f"fsel = {env['fsel']}")
+    return sim, code
+
+
 def trim_and_hold(sim, vdd, temp):
     """The search, then that code at the corner and at both supply ends, on the corner's carrier."""
     code, reached, runs = search(sim)

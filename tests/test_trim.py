@@ -172,6 +172,30 @@ def test_deck_text_sets_code_supply_temperature_and_carrier(tmp_path):
     assert text.index(".include models.spice") < text.index(".include cells.spice")
 
 
+@pytest.mark.parametrize("fsel", [0, 1])
+def test_trimmed_searches_with_fsel_low_and_prints_the_carrier(monkeypatch, tmp_path, capsys, fsel):
+    searched = []
+    monkeypatch.setattr(trim, "search", lambda sim: searched.append(sim) or (61, 250.4, {97: 211.3, 61: 250.4}))
+    env = {"root": str(tmp_path), "header": str(tmp_path / "header.spice"), "netlist": "cells.spice",
+           "folder": str(tmp_path), "fsel": fsel}
+    (tmp_path / "header.spice").write_text("* corner\n")
+    sim, code = trim.trimmed(env)
+    assert code == 61 and searched == [sim] and sim.fsel == fsel
+    assert capsys.readouterr().out.splitlines() == ["code = 61", f"fsel = {fsel}"]
+
+
+def test_trimmed_fails_when_the_search_fails(monkeypatch, tmp_path):
+    def failing(sim):
+        raise TrimError("no code settles")
+
+    monkeypatch.setattr(trim, "search", failing)
+    (tmp_path / "header.spice").write_text("* corner\n")
+    env = {"root": str(tmp_path), "header": str(tmp_path / "header.spice"), "netlist": "cells.spice",
+           "folder": str(tmp_path), "fsel": 0}
+    with pytest.raises(TrimError):
+        trim.trimmed(env)
+
+
 def test_trimmed_run_refuses_missing_environment(monkeypatch):
     from nonaramp import trimmed
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
