@@ -153,3 +153,23 @@ def first_rise(time, signal, level):
     if signal[0] > level:
         raise MeasureError("the signal starts above the level")
     return float(rises[0])
+
+
+def clock_edges(time, clock, level):
+    """Rising crossings of level, and every crossing in either direction, in time order."""
+    rises = crossings(time, clock, level, rising=True)
+    falls = crossings(time, clock, level, rising=False)
+    return rises, np.sort(np.concatenate([rises, falls]))
+
+
+def time_low_after_rise(time, signal, level):
+    """First rise of signal through level, and the time it spends below level from then to the
+    end of the record."""
+    first = first_rise(time, signal, level)
+    falls = crossings(time, signal, level, rising=False)
+    rises = crossings(time, signal, level, rising=True)
+    low = 0.0
+    for fall in falls[falls > first]:
+        later = rises[rises > fall]
+        low += (later[0] if len(later) else time[-1]) - fall
+    return first, float(low)

@@ -3,8 +3,8 @@ import pytest
 
 from nonaramp import waveform
 
-from nonaramp.waveform import (MeasureError, clock_periods, crossings, load_wrdata, settle_error_pct,
-                               step_agreement, turnaround_departure)
+from nonaramp.waveform import (MeasureError, clock_edges, clock_periods, crossings, load_wrdata, settle_error_pct,
+                               step_agreement, time_low_after_rise, turnaround_departure)
 
 
 def triangle(period=4e-6, low=0.45, high=1.35, cycles=3, steps=(), dt=1e-9):
@@ -197,3 +197,38 @@ def test_settle_error_of_a_clock_that_starts_late():
     error, final = settle_error_pct(time, clock, 0.9, wake=5e-6, after=10e-6)
     assert final == pytest.approx(4e-6, rel=1e-3)
     assert error == pytest.approx(75.0, abs=0.1)
+
+
+# EDGES AND LOW TIME
+
+def toggled(edges, end, dt=1e-9, high=1.8):
+    """A signal that starts low and toggles at each of edges."""
+    time = np.arange(0, end, dt)
+    level = np.zeros_like(time)
+    for k, edge in enumerate(edges):
+        level = np.where(time >= edge, high if k % 2 == 0 else 0.0, level)
+    return time, level
+
+
+def test_clock_edges_in_time_order():
+    time, clock = toggled([1e-6, 2.5e-6, 5e-6, 6e-6], 8e-6)
+    rises, edges = clock_edges(time, clock, 0.9)
+    assert np.allclose(rises, [1e-6, 5e-6], atol=2e-9)
+    assert np.allclose(edges, [1e-6, 2.5e-6, 5e-6, 6e-6], atol=2e-9)
+
+
+@pytest.mark.parametrize("edges, low", [([1e-6], 0.0), ([1e-6, 3e-6, 3.4e-6, 5e-6, 5.2e-6], 0.4e-6 + 0.2e-6),
+                                        ([1e-6, 3e-6, 3.2e-6, 6e-6], 0.2e-6 + 2e-6)])
+def test_low_time_after_the_first_rise(edges, low):
+    time, signal = toggled(edges, 8e-6)
+    first, found = time_low_after_rise(time, signal, 0.9)
+    assert first == pytest.approx(1e-6, abs=2e-9)
+    assert found == pytest.approx(low, abs=4e-9)
+
+
+def test_low_time_of_a_signal_that_never_rises_fails():
+    time, signal = toggled([], 8e-6)
+    with pytest.raises(MeasureError):
+        time_low_after_rise(time, signal, 0.9)
+    with pytest.raises(MeasureError):
+        time_low_after_rise(time, 1.8 - signal, 0.9)
