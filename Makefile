@@ -72,11 +72,11 @@ jitter_check: netlist layout
 	signoff sim build/jitter_check/jitter_check.toml jitter_check --corner tt --samples 0 --out build/jitter_check/run
 
 # DATASHEET SWEEPS
-# Outside CI: trimmed frequency over temperature and supply at each process, frequency against
-# code at typical, and the model's carrier spectrum at typical. Their configuration adds the
-# sweep benches to the project's and is written here. The spectrum comes from a copy of the
-# model bench under its own name, which no row judges, so that signoff sim fails on a failed
-# run and not on a model row.
+# Outside CI: trimmed frequency over temperature and supply at each process in both carrier
+# modes, frequency against code at typical, and the model's carrier spectra at typical in both
+# modes. Their configuration adds the sweep benches to the project's and is written here. The
+# spectra come from a copy of the model bench under its own name, which no row judges, so that
+# signoff sim fails on a failed run and not on a model row.
 DATASHEET := build/datasheet
 TEMPERATURE_RUNS := $(foreach corner,tt ss_cold ff_hot,$(DATASHEET)/temperature/spec/sweep_temperature/$(corner)/temperature.csv)
 CODE_RUN := $(DATASHEET)/codes/spec/sweep_codes/tt
@@ -85,7 +85,7 @@ datasheet_config: netlist layout
 	@mkdir -p $(DATASHEET)
 	printf 'include = "signoff/nonaramp.toml"\n' > $(DATASHEET)/datasheet.toml
 	for sweep in temperature codes; do \
-	  printf '\n[[bench]]\nname = "sweep_%s"\ncommand = "python3 -m nonaramp.sweeps %s"\ncell = [%s]\nminutes = 30\n' \
+	  printf '\n[[bench]]\nname = "sweep_%s"\ncommand = "python3 -m nonaramp.sweeps %s"\ncell = [%s]\nminutes = 60\n' \
 	    $$sweep $$sweep '$(MACRO_CELLS)' >> $(DATASHEET)/datasheet.toml; \
 	done
 	printf '\n[[bench]]\nname = "spectrum"\ncommand = "python3 -m nonaramp.model_bench"\ncell = [%s]\nminutes = 15\n' \
@@ -96,7 +96,7 @@ sweep_plots: datasheet_config
 	  --out $(DATASHEET)/temperature
 	signoff sim $(DATASHEET)/datasheet.toml sweep_codes --corner tt --samples 0 -j 2 --out $(DATASHEET)/codes
 	python3 -m nonaramp.datasheet_plots temperature doc/freq_temp.png \
-	  "Extracted core, other blocks schematic, tt, ss_cold and ff_hot processes and passives, trimmed at 27 C and 1.8 V, make sweep_plots" \
+	  "Extracted core, other blocks schematic, tt, ss_cold and ff_hot processes and passives, FSEL low and high at the code found with FSEL low at 27 C and 1.8 V, make sweep_plots" \
 	  $(TEMPERATURE_RUNS)
 	python3 -m nonaramp.datasheet_plots codes doc/freq_code.png \
 	  "Extracted core, other blocks schematic (trimstep curve schematic), tt, 1.8 V, 27 C, make sweep_plots" \
@@ -105,7 +105,7 @@ sweep_plots: datasheet_config
 spectrum_plot: datasheet_config
 	signoff sim $(DATASHEET)/datasheet.toml spectrum --corner tt --samples 0 -j 2 --out $(DATASHEET)/spectrum
 	python3 -m nonaramp.datasheet_plots spectrum doc/spectrum_tt.png \
-	  "Model from block runs with the extracted core, tt, 1.8 V, 27 C, trimmed code, make spectrum_plot" \
+	  "Model from block runs with the extracted core, other blocks schematic, tt, 1.8 V, 27 C, FSEL low and high at the code found with FSEL low, make spectrum_plot" \
 	  $(DATASHEET)/spectrum/spec/spectrum/tt/spectrum.csv
 
 # TESTS

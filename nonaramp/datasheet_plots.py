@@ -9,16 +9,18 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from .sweeps import CODE_COLUMNS, CURVE_COLUMNS, NOMINAL_VDD, TEMPERATURE_COLUMNS  # noqa: E402
+from .model_bench import MODES, SPECTRUM_COLUMNS  # noqa: E402
+from .sweeps import CARRIERS, CODE_COLUMNS, CURVE_COLUMNS, NOMINAL_VDD, TEMPERATURE_COLUMNS  # noqa: E402
 
 USAGE = """usage: python3 -m nonaramp.datasheet_plots temperature OUTPUT.png CAPTION TEMPERATURE_CSV...
        python3 -m nonaramp.datasheet_plots codes OUTPUT.png CAPTION CODES_CSV TRIMSTEP_CSV
        python3 -m nonaramp.datasheet_plots spectrum OUTPUT.png CAPTION SPECTRUM_CSV"""
 
 LIMITS = "signoff/nonaramp.limits.toml"
-TRIMMED_ROW = "freq_trimmed"
-SPECTRUM_COLUMNS = ("harmonic", "freq_hz", "tri_v", "clk_v")
-TEXT_COLUMNS = ("corner", "process")
+CONFIG = "signoff/nonaramp.toml"
+# trimmed frequency row of each carrier mode, indexed by FSEL, and the file that holds it
+TRIMMED_ROWS = (("freq_trimmed", LIMITS), ("freq_trimmed_fast", CONFIG))
+TEXT_COLUMNS = ("corner", "process", "mode")
 FLOOR_DBC = -100.0
 DPI = 80
 COLOURS = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red"}
@@ -104,28 +106,34 @@ def finish(figure, output, caption):
 
 def temperature_plot(output, caption, paths):
     rows = [row for path in paths for row in read_rows(path, TEMPERATURE_COLUMNS)]
-    low, high = row_limits(TRIMMED_ROW)
-    figure, axis = plt.subplots(figsize=(6.4, 3.6))
-    for process in sorted({row["process"] for row in rows}, key=list(COLOURS).index):
-        ours = [row for row in rows if row["process"] == process]
-        codes = sorted({int(row["code"]) for row in ours})
-        for vdd in sorted({row["vdd"] for row in ours}):
-            points = sorted((row["temp"], row["freq_khz"]) for row in ours if row["vdd"] == vdd)
-            label = f"{process}, code {', '.join(map(str, codes))}" if vdd == NOMINAL_VDD else None
-            axis.plot(*zip(*points), SUPPLY_STYLES.get(vdd, "-."), color=COLOURS.get(process, "black"),
-                      marker="o" if vdd == NOMINAL_VDD else None, markersize=3,
-                      linewidth=1.2 if vdd == NOMINAL_VDD else 0.8, label=label)
-    for limit in (low, high):
-        axis.axhline(limit, color="grey", linewidth=0.8)
-    axis.set_ylim(low - 2, high + 2)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("CLK frequency (kHz)")
-    axis.plot([], [], "k-", linewidth=1.2, label="1.8 V")
-    axis.plot([], [], "k:", linewidth=0.8, label="1.62 V")
-    axis.plot([], [], "k--", linewidth=0.8, label="1.98 V")
-    axis.legend(fontsize=7, ncol=2, loc="lower center")
-    axis.grid(alpha=0.3)
-    finish(figure, output, f"{caption}; limits {low:g} and {high:g} kHz")
+    figure, axes = plt.subplots(1, len(CARRIERS), figsize=(8.0, 3.6))
+    for fsel, axis in enumerate(axes):
+        low, high = row_limits(*TRIMMED_ROWS[fsel])
+        mode = [row for row in rows if row["fsel"] == fsel]
+        if not mode:
+            raise PlotError(f"{', '.join(paths)}: no rows of the {CARRIERS[fsel][0]} carrier (fsel {fsel})")
+        for process in sorted({row["process"] for row in mode}, key=list(COLOURS).index):
+            ours = [row for row in mode if row["process"] == process]
+            codes = sorted({int(row["code"]) for row in ours})
+            for vdd in sorted({row["vdd"] for row in ours}):
+                points = sorted((row["temp"], row["freq_khz"]) for row in ours if row["vdd"] == vdd)
+                label = f"{process}, code {', '.join(map(str, codes))}" if vdd == NOMINAL_VDD else None
+                axis.plot(*zip(*points), SUPPLY_STYLES.get(vdd, "-."), color=COLOURS.get(process, "black"),
+                          marker="o" if vdd == NOMINAL_VDD else None, markersize=3,
+                          linewidth=1.2 if vdd == NOMINAL_VDD else 0.8, label=label)
+        for limit in (low, high):
+            axis.axhline(limit, color="grey", linewidth=0.8)
+        margin = 0.008 * (low + high)
+        axis.set_ylim(low - margin, high + margin)
+        axis.set_title(f"FSEL {'high' if fsel else 'low'}, limits {low:g} and {high:g} kHz", fontsize=8)
+        axis.set_xlabel("temperature (C)")
+        axis.set_ylabel("CLK frequency (kHz)")
+        axis.grid(alpha=0.3)
+    axes[0].plot([], [], "k-", linewidth=1.2, label="1.8 V")
+    axes[0].plot([], [], "k:", linewidth=0.8, label="1.62 V")
+    axes[0].plot([], [], "k--", linewidth=0.8, label="1.98 V")
+    axes[0].legend(fontsize=7, ncol=2, loc="lower center")
+    finish(figure, output, caption)
 
 
 def codes_plot(output, caption, codes_path, curve_path):
@@ -151,19 +159,25 @@ def codes_plot(output, caption, codes_path, curve_path):
 
 def spectrum_plot(output, caption, path):
     rows = read_rows(path, SPECTRUM_COLUMNS)
-    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.0), sharey=True)
-    for axis, column, name in ((axes[0], "tri_v", "TRI"), (axes[1], "clk_v", "CLK")):
-        levels = harmonics_dbc(rows, column)
-        fundamental = next(row[column] for row in rows if row["harmonic"] == 1)
-        freqs = [freq * 1e-6 for _, freq, _ in levels]
-        width = 0.6 * (freqs[1] - freqs[0]) if len(freqs) > 1 else 0.1
-        axis.bar(freqs, [level - FLOOR_DBC for _, _, level in levels], bottom=FLOOR_DBC, width=width,
-                 color="tab:blue")
-        axis.set_title(f"{name}, fundamental {decibels_volt(fundamental):.1f} dBV", fontsize=8)
-        axis.set_xlabel("frequency (MHz)")
-        axis.grid(alpha=0.3, axis="y")
-    axes[0].set_ylabel("harmonic (dBc)")
-    axes[0].set_ylim(FLOOR_DBC, 5)
+    figure, axes = plt.subplots(len(MODES), 2, figsize=(6.4, 5.2), sharey=True)
+    for mode, pair in zip(MODES, axes):
+        ours = [row for row in rows if row["mode"] == mode]
+        if not ours:
+            raise PlotError(f"{path}: no harmonics of the {mode} carrier")
+        for axis, column, name in ((pair[0], "tri_v", "TRI"), (pair[1], "clk_v", "CLK")):
+            levels = harmonics_dbc(ours, column)
+            fundamental = next(row for row in ours if row["harmonic"] == 1)
+            freqs = [freq * 1e-6 for _, freq, _ in levels]
+            width = 0.6 * (freqs[1] - freqs[0]) if len(freqs) > 1 else 0.1
+            axis.bar(freqs, [level - FLOOR_DBC for _, _, level in levels], bottom=FLOOR_DBC, width=width,
+                     color="tab:blue" if mode == MODES[0] else "tab:red")
+            axis.set_title(f"{name}, FSEL {'high' if mode == MODES[1] else 'low'}, "
+                           f"{fundamental['freq_hz'] * 1e-3:.1f} kHz at {decibels_volt(fundamental[column]):.1f} dBV",
+                           fontsize=8)
+            axis.set_xlabel("frequency (MHz)")
+            axis.grid(alpha=0.3, axis="y")
+        pair[0].set_ylabel("harmonic (dBc)")
+    axes[0][0].set_ylim(FLOOR_DBC, 5)
     finish(figure, output, caption)
 
 

@@ -15,7 +15,7 @@ SWEPT_CODES = (0, 32, 64, 97, 128, 160, 192, 224, 255)
 NOMINAL_VDD, NOMINAL_TEMP = 1.8, 27
 
 OSC_FIGURES = ("freq_khz", "duty_pct", "pp_ratio", "idd_ua")
-TEMPERATURE_COLUMNS = ("corner", "process", "code", "vdd", "temp", *OSC_FIGURES)
+TEMPERATURE_COLUMNS = ("corner", "process", "code", "fsel", "vdd", "temp", *OSC_FIGURES)
 CODE_COLUMNS = ("corner", "process", "code", "trimmed", "vdd", "temp", *OSC_FIGURES)
 CURVE_COLUMNS = ("code", "iref_ua", "freq_khz")
 
@@ -24,6 +24,9 @@ CODES_CSV = "codes.csv"
 CURVE_CSV = "trimstep.csv"
 CURVE_DATA = "trimstep_iref.txt"
 
+# CARRIER MODES: name and centre frequency in kHz, indexed by FSEL
+CARRIERS = (("slow", CENTRE_KHZ), ("fast", 2 * CENTRE_KHZ))
+
 
 class SweepError(RuntimeError):
     """A sweep point gave no usable figure."""
@@ -31,17 +34,18 @@ class SweepError(RuntimeError):
 
 # POINTS
 
-def osc_point(sim, code, vdd, temp):
-    figures = sim.run("osc", code, vdd, temp)
+def osc_point(sim, code, vdd, temp, fsel=0):
+    figures = sim.run("osc", code, vdd, temp, {"fsel": fsel})
     missing = [name for name in OSC_FIGURES if not math.isfinite(figures.get(name, math.nan))]
     if missing:
-        raise SweepError(f"osc at code {code}, {vdd} V, {temp} C printed no {', '.join(missing)}")
+        raise SweepError(f"osc at code {code}, {vdd} V, {temp} C, FSEL {fsel} printed no {', '.join(missing)}")
     return {"code": code, "vdd": vdd, "temp": temp, **{name: figures[name] for name in OSC_FIGURES}}
 
 
-def point_name(vdd, temp):
+def point_name(vdd, temp, fsel=0):
     sign = "m" if temp < 0 else ""
-    return f"freq_{vdd:.2f}".replace(".", "v") + f"_{sign}{abs(temp):g}c_khz"
+    supply = f"{vdd:.2f}".replace(".", "v")
+    return f"{CARRIERS[fsel][0]}_freq_{supply}_{sign}{abs(temp):g}c_khz"
 
 
 def corner_names():
@@ -141,17 +145,20 @@ def temperature(sim, folder):
     print(f"untrimmed_khz = {runs[DEFAULT_CODE]:.3f}")
     print(f"search_khz = {reached:.3f}")
 
-    rows = [{"corner": corner, "process": process, **osc_point(sim, code, vdd, temp)}
-            for vdd in SUPPLIES for temp in TEMPERATURES]
+    # the fast carrier at the code found with FSEL low
+    rows = [{"corner": corner, "process": process, "fsel": fsel, **osc_point(sim, code, vdd, temp, fsel)}
+            for fsel in range(len(CARRIERS)) for vdd in SUPPLIES for temp in TEMPERATURES]
     write_rows(os.path.join(folder, TEMPERATURE_CSV), TEMPERATURE_COLUMNS, rows)
 
     for row in rows:
-        print(f"{point_name(row['vdd'], row['temp'])} = {row['freq_khz']:.3f}")
-    freqs = [row["freq_khz"] for row in rows]
-    print(f"freq_min_khz = {min(freqs):.3f}")
-    print(f"freq_max_khz = {max(freqs):.3f}")
-    print(f"drift_pct = {temperature_drift_pct(rows):.3f}")
-    print(f"worst_error_pct = {worst_error_pct(freqs):.3f}")
+        print(f"{point_name(row['vdd'], row['temp'], row['fsel'])} = {row['freq_khz']:.3f}")
+    for fsel, (mode, centre) in enumerate(CARRIERS):
+        ours = [row for row in rows if row["fsel"] == fsel]
+        freqs = [row["freq_khz"] for row in ours]
+        print(f"{mode}_freq_min_khz = {min(freqs):.3f}")
+        print(f"{mode}_freq_max_khz = {max(freqs):.3f}")
+        print(f"{mode}_drift_pct = {temperature_drift_pct(ours):.3f}")
+        print(f"{mode}_worst_error_pct = {worst_error_pct(freqs, centre):.3f}")
 
 
 def codes(sim, folder):

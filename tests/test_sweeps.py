@@ -26,9 +26,9 @@ def rows_at(vdd, table):
 # SWEEP FIGURES
 
 def test_point_names():
-    assert point_name(1.8, -40) == "freq_1v80_m40c_khz"
-    assert point_name(1.62, 85) == "freq_1v62_85c_khz"
-    assert point_name(1.98, 27) == "freq_1v98_27c_khz"
+    assert point_name(1.8, -40) == "slow_freq_1v80_m40c_khz"
+    assert point_name(1.62, 85, 0) == "slow_freq_1v62_85c_khz"
+    assert point_name(1.98, 27, 1) == "fast_freq_1v98_27c_khz"
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -116,17 +116,19 @@ def test_tracking_error_needs_every_code():
 # COMMAND BENCH
 
 class FakeSimulator:
-    """Frequency that rises 0.01% a kelvin and 1% a volt from 250 kHz at 27 C and 1.8 V."""
+    """Frequency that rises 0.01% a kelvin and 1% a volt from 250 kHz at 27 C and 1.8 V with
+    FSEL low. With FSEL high it is 1.99 times as high and moves twice as much with temperature."""
 
     def __init__(self, root, header, netlist, folder, fail_at=None, drop=None):
         self.folder, self.fail_at, self.drop = folder, fail_at, drop
         self.runs = []
 
     def run(self, bench, code, vdd, temp, params=None):
-        self.runs.append((bench, code, vdd, temp))
-        if (vdd, temp) == self.fail_at:
+        fsel = (params or {}).get("fsel", 0)
+        self.runs.append((bench, code, vdd, temp, fsel))
+        if (vdd, temp, fsel) == self.fail_at:
             raise TrimError("ngspice failed")
-        freq = 250.0 * (1 + 1e-4 * (temp - 27)) * (1 + 0.01 * (vdd - 1.8))
+        freq = 250.0 * (1 + 1e-4 * (1 + fsel) * (temp - 27)) * (1 + 0.01 * (vdd - 1.8)) * (1 + 0.99 * fsel)
         figures = {"freq_khz": freq, "duty_pct": 50.0, "pp_ratio": 0.5, "idd_ua": 53.0}
         figures.pop(self.drop, None)
         return figures
@@ -142,22 +144,28 @@ def bench_environment(monkeypatch, tmp_path, **fake):
     monkeypatch.setattr(sweeps, "search", lambda sim: (61, 250.06, {97: 211.35, 61: 250.06}))
 
 
-def test_temperature_bench_writes_every_point(monkeypatch, tmp_path, capsys):
+def test_temperature_bench_writes_every_point_in_both_modes(monkeypatch, tmp_path, capsys):
     bench_environment(monkeypatch, tmp_path)
     assert sweeps.main(["sweeps", "temperature"]) == 0
     with open(tmp_path / sweeps.TEMPERATURE_CSV) as handle:
         rows = list(csv.DictReader(handle))
-    assert len(rows) == 15
+    assert len(rows) == 30
     assert {row["corner"] for row in rows} == {"ss_cold"} and {row["code"] for row in rows} == {"61"}
+    assert sorted(row["fsel"] for row in rows) == ["0"] * 15 + ["1"] * 15
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["code"] == "61"
-    assert float(printed["freq_1v80_m40c_khz"]) == pytest.approx(250.0 * (1 - 67e-4), abs=1e-3)
-    assert float(printed["drift_pct"]) == pytest.approx(125e-4 * 100, rel=1e-3)
-    assert float(printed["worst_error_pct"]) == pytest.approx(100 * (0.9933 * 0.9982 - 1), abs=1e-3)
+    assert float(printed["slow_freq_1v80_m40c_khz"]) == pytest.approx(250.0 * (1 - 67e-4), abs=1e-3)
+    assert float(printed["fast_freq_1v80_m40c_khz"]) == pytest.approx(497.5 * (1 - 134e-4), abs=1e-3)
+    assert float(printed["slow_drift_pct"]) == pytest.approx(125e-4 * 100, rel=1e-3)
+    assert float(printed["fast_drift_pct"]) == pytest.approx(250e-4 * 100, rel=1e-3)
+    assert float(printed["slow_worst_error_pct"]) == pytest.approx(100 * (0.9933 * 0.9982 - 1), abs=1e-3)
+    # against 500 kHz: 0.5% low at 27 C and 1.8 V, and lowest at -40 C and 1.62 V
+    assert float(printed["fast_worst_error_pct"]) == pytest.approx(100 * (0.995 * 0.9866 * 0.9982 - 1), abs=1e-3)
 
 
-def test_temperature_bench_fails_on_a_failed_run(monkeypatch, tmp_path, capsys):
-    bench_environment(monkeypatch, tmp_path, fail_at=(1.62, 85))
+@pytest.mark.parametrize("fsel", [0, 1])
+def test_temperature_bench_fails_on_a_failed_run(monkeypatch, tmp_path, capsys, fsel):
+    bench_environment(monkeypatch, tmp_path, fail_at=(1.62, 85, fsel))
     assert sweeps.main(["sweeps", "temperature"]) == 1
     assert "ngspice failed" in capsys.readouterr().err
 
@@ -194,8 +202,9 @@ def test_bench_outside_signoff_fails(monkeypatch):
 
 def test_rows_read_as_numbers():
     rows = read_rows(case("sweep_temperature.csv"), sweeps.TEMPERATURE_COLUMNS)
-    assert len(rows) == 5
+    assert len(rows) == 10
     assert rows[2]["process"] == "ss" and rows[2]["temp"] == 85.0 and rows[2]["freq_khz"] == 248.22
+    assert rows[2]["fsel"] == 0.0 and rows[7]["fsel"] == 1.0
 
 
 @pytest.mark.parametrize("name, columns", [("sweep_temperature_garbled.csv", sweeps.TEMPERATURE_COLUMNS),
@@ -215,6 +224,7 @@ def test_header_alone_fails(tmp_path):
 
 def test_limits_of_the_trimmed_frequency():
     assert row_limits("freq_trimmed") == (242.5, 257.5)
+    assert row_limits(*datasheet_plots.TRIMMED_ROWS[1]) == (485.0, 515.0)
     with pytest.raises(PlotError):
         row_limits("no_such_row")
     with pytest.raises(PlotError):
@@ -228,14 +238,23 @@ def test_harmonics_against_their_own_fundamental(reverse):
     rows = read_rows(case("spectrum_square_triangle.csv"), datasheet_plots.SPECTRUM_COLUMNS)
     if reverse:
         rows.reverse()
-    tri = harmonics_dbc(rows, "tri_v")
-    clk = harmonics_dbc(rows, "clk_v")
+    slow = [row for row in rows if row["mode"] == "slow"]
+    tri = harmonics_dbc(slow, "tri_v")
+    clk = harmonics_dbc(slow, "clk_v")
     assert [n for n, _, _ in tri] == list(range(1, 8))
     assert tri[0][2] == pytest.approx(0.0)
     assert tri[2][2] == pytest.approx(-20 * math.log10(9), abs=1e-3)
     assert clk[2][2] == pytest.approx(-20 * math.log10(3), abs=1e-3)
     assert tri[1][2] == datasheet_plots.FLOOR_DBC
     assert tri[4][1] == pytest.approx(1.25e6)
+    fast = harmonics_dbc([row for row in rows if row["mode"] == "fast"], "tri_v")
+    assert fast[4][1] == pytest.approx(2.5e6)
+
+
+def test_harmonics_of_both_modes_together_fail():
+    rows = read_rows(case("spectrum_square_triangle.csv"), datasheet_plots.SPECTRUM_COLUMNS)
+    with pytest.raises(PlotError):
+        harmonics_dbc(rows, "tri_v")
 
 
 def test_spectrum_without_fundamental_or_with_negative_amplitude_fails():
@@ -252,6 +271,15 @@ def test_decibels_of_a_one_volt_peak():
 
 
 # PLOTS
+
+@pytest.mark.parametrize("kind, name", [("temperature", "sweep_temperature_slow_only.csv"),
+                                        ("spectrum", "spectrum_slow_only.csv")])
+def test_plot_without_the_fast_mode_fails(tmp_path, capsys, kind, name):
+    output = str(tmp_path / "plot.png")
+    assert datasheet_plots.main(["plots", kind, output, "case", case(name)]) == 1
+    assert "fast carrier" in capsys.readouterr().err
+    assert not os.path.exists(output)
+
 
 def test_plots_are_written(tmp_path):
     output = str(tmp_path / "temperature.png")
