@@ -10,14 +10,28 @@
 .option trtol=1
 .tran 20n {t_stop} 0 20n
 
+* END OF RUN
+* Two flip-flops take the first and second CLK rise after 10 us, and the run stops once the
+* second is in, a few ns past the period that is measured. It is never resumed, because a run
+* paused and resumed each microsecond read one clock edge 19 ns early at ff. t_stop caps it:
+* 24 us holds one period after 10 us down to 150 kHz, and 17 us down to 300 kHz with FSEL high.
+vstop_arm stop_arm 0 pwl(0 0 10u 0 10.001u 1)
+astop_in [clk stop_arm] [stop_clk stop_armed] stop_in
+astop_low stop_low stop_zero
+astop_first stop_armed stop_clk stop_low stop_low stop_first stop_first_b stop_flop
+astop_second stop_first stop_clk stop_low stop_low stop_second stop_second_b stop_flop
+astop_out [stop_second] [stop_done] stop_out
+.model stop_in adc_bridge(in_low=0.8 in_high=0.8)
+.model stop_zero d_pulldown
+.model stop_flop d_dff
+.model stop_out dac_bridge(out_low=0 out_high=1)
+
 .control
 set num_threads=1
-save v(tri) v(clk) v(vdd) i(vsup)
+save v(tri) v(clk) v(vdd) i(vsup) v(stop_done)
 
 * RUN
-* 24 us holds one period after 10 us down to 150 kHz, and 17 us down to 300 kHz with FSEL
-* high. The run goes through in one piece, because a run paused and resumed each microsecond
-* read one clock edge 19 ns early at ff.
+stop when v(stop_done) > 0.5
 run
 
 * MEASURE OVER ONE PERIOD AFTER START-UP

@@ -173,6 +173,15 @@ runs at the corner named, on the schematic unless an entry says the core was ext
   main job read a missing file. Every target that simulates the macro now depends on the
   layout, and CI runs `make osc` on its clean clone before the tests.
 
+- **Every osc run went to 24 us.** The fixed stop time that holds one period after 10 us at
+  150 kHz wasted about 40% of each run at 250 kHz, and the osc deck carries the 186 mismatch
+  runs of both carrier modes and two runs of every trim search. Two XSPICE flip-flops on CLK
+  now take the first and second rise after 10 us, and `stop when` ends the run on the second.
+  The run is not resumed, so no edge moves: at the three corners in both modes the frequency
+  and duty read as in the full run to the printed digits, peak-to-peak within 0.006% and
+  supply current within 0.03% (`signoff sim signoff/nonaramp.toml osc --samples 0 --at
+  fsel=0,1`, 2026-12-23). A run at tt took 31 s in place of 53 s.
+
 ## Drawn core
 
 - **Generator calls failed at the first device.** A script procedure named `snap` replaced
