@@ -142,7 +142,6 @@ def temperature(sim, folder):
     corner, process = corner_names()
     code, reached, runs = search(sim)
     print(f"code = {code}")
-    print(f"untrimmed_khz = {runs[DEFAULT_CODE]:.3f}")
     print(f"search_khz = {reached:.3f}")
 
     # the fast carrier at the code found with FSEL low

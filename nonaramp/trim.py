@@ -2,7 +2,7 @@
 that code held at the corner's own supply, temperature and carrier, and at both ends of the
 supply range.
 
-Run by signoff as a command bench. Prints code, untrimmed_khz, search_khz, freq_khz (three
+Run by signoff as a command bench. Prints code, search_runs, search_khz, freq_khz (three
 times) and supply_shift_pct.
 """
 import math
@@ -23,6 +23,8 @@ CODES = 256
 SUPPLY_RANGE = (1.62, 1.98)
 MAX_RUNS = 6
 MAP_WINDOW = 6
+C_LOAD = 0.25e-12
+DELAY_SUM = 23e-9
 
 # R_hp(code) / R_hp(97) = (134 + code) / 231, from 0.58 at code 0 to 1.68 at code 255
 BASE_UNITS = 134
@@ -49,9 +51,9 @@ def find_code(measure, current_map, target=TARGET_KHZ, start=DEFAULT_CODE, max_r
 
     measure(code) returns the clock frequency in kHz from a transient. current_map(first, last)
     returns the reference current at each code from first to last from a DC sweep, and the clock
-    follows it from one code to its neighbours. One transient at the default code predicts a
-    code through R_hp, one at that code places the target on the DC map, and a transient at the
-    code that the map then points to confirms it. Returns (code, frequency, runs) where runs
+    follows it from one code to its neighbours. The first transient runs at start. Its frequency,
+    scaled by the map, points to the code nearest the target, and a transient there confirms it.
+    A target beyond the map is reached through R_hp. Returns (code, frequency, runs) where runs
     maps every measured code to its frequency.
     """
     runs, currents = {}, {}
@@ -66,6 +68,9 @@ def find_code(measure, current_map, target=TARGET_KHZ, start=DEFAULT_CODE, max_r
             runs[code] = freq
         return runs[code]
 
+    def mapped(code):
+        return all(c in currents for c in (code - 1, code, code + 1) if 0 <= c < CODES)
+
     def map_around(code):
         first, last = max(0, code - window), min(CODES - 1, code + window)
         values = current_map(first, last)
@@ -73,19 +78,31 @@ def find_code(measure, current_map, target=TARGET_KHZ, start=DEFAULT_CODE, max_r
             raise TrimError(f"the reference current map from code {first} to {last} is incomplete: {values}")
         currents.update(values)
 
-    code = predict_code(start, run(start), target)
+    code = start
     while True:
-        if any(c not in currents for c in (code - 1, code, code + 1) if 0 <= c < CODES):
+        if not mapped(code):
             map_around(code)
         freq = run(code)
         predicted = {c: freq * currents[c] / currents[code] for c in currents}
         best = min(predicted, key=lambda c: (abs(predicted[c] - target), c))
+        if not mapped(best):
+            best = predict_code(code, freq, target)
         if best == code:
             return code, freq, runs
         if best in runs:
             best = min((code, best), key=lambda c: (abs(runs[c] - target), c))
             return best, runs[best], runs
         code = best
+
+
+def predicted_khz(current, capacitance, swing):
+    """Clock frequency from the charge current, the ramp capacitance and the threshold swing.
+
+    C_LOAD and DELAY_SUM stand for what the DC map leaves out: the TRI load and the comparator
+    inputs, and the two comparator delays (tdH + tdL at tt, from the model bench).
+    """
+    period = 2 * (capacitance + C_LOAD) * swing / current + 2 * DELAY_SUM
+    return 1e-3 / period
 
 
 def spread_pct(values, reference):
@@ -159,16 +176,24 @@ class Simulator:
             raise TrimError(f"osc run at code {code}, {vdd} V, {temp} C gave no frequency")
         return figures["freq_khz"]
 
-    def current_map(self, first, last):
-        """Reference current at each code from first to last, FSEL low, at 27 C and 1.8 V."""
-        self.run("iref_map", DEFAULT_CODE, 1.8, 27, {"fsel": 0, "code_first": first, "code_last": last})
+    def reference_map(self, first, last):
+        """Charge current at each code from first to last, the capacitance at TRI and the
+        threshold swing VH_R - VL_R, FSEL low, at 27 C and 1.8 V."""
+        figures = self.run("iref_map", DEFAULT_CODE, 1.8, 27, {"fsel": 0, "code_first": first, "code_last": last})
         path = os.path.join(self.folder, "iref_map.txt")
         try:
             codes, (currents,) = load_wrdata(path)
         except MeasureError as error:
             raise TrimError(str(error)) from error
         os.remove(path)
-        return {int(round(c)): float(i) for c, i in zip(codes, currents)}
+        missing = [name for name in ("c_tri_pf", "swing") if name not in figures]
+        if missing:
+            raise TrimError(f"iref_map printed no {', '.join(missing)}")
+        return ({int(round(c)): float(i) for c, i in zip(codes, currents)},
+                figures["c_tri_pf"] * 1e-12, figures["swing"])
+
+    def current_map(self, first, last):
+        return self.reference_map(first, last)[0]
 
 
 def corner_environment():
@@ -198,9 +223,21 @@ def simulator(env, header=None):
 # Every bench that needs the trimmed code runs this search itself, always with FSEL low, so
 # that each figure comes from its own run. A run of the fast carrier measures at that code.
 
+def first_code(sim):
+    """The code that the DC map predicts for the target, and the frequency it predicts at the
+    default code."""
+    currents, capacitance, swing = sim.reference_map(DEFAULT_CODE - 1, DEFAULT_CODE + 1)
+    if not (currents.get(DEFAULT_CODE, 0) > 0 and capacitance > 0 and swing > 0):
+        raise TrimError(f"the map at code {DEFAULT_CODE} gave no prediction: {currents}, {capacitance}, {swing}")
+    untrimmed = predicted_khz(currents[DEFAULT_CODE], capacitance, swing)
+    return predict_code(DEFAULT_CODE, untrimmed, TARGET_KHZ), untrimmed
+
+
 def search(sim):
-    """Trim at 27 C, 1.8 V and FSEL low for the corner's process."""
-    return find_code(lambda c: sim.frequency(c, 1.8, 27, fsel=0), sim.current_map)
+    """Trim at 27 C, 1.8 V and FSEL low for the corner's process, from the code that the DC map
+    predicts."""
+    start, _ = first_code(sim)
+    return find_code(lambda c: sim.frequency(c, 1.8, 27, fsel=0), sim.current_map, start=start)
 
 
 def trimmed(env):
@@ -220,13 +257,13 @@ def trim_and_hold(sim, vdd, temp):
     else:
         at_corner = sim.frequency(code, vdd, temp)
     supply = [at_corner] + [sim.frequency(code, v, temp) for v in SUPPLY_RANGE if v != vdd]
-    return code, runs[DEFAULT_CODE], reached, supply
+    return code, len(runs), reached, supply
 
 
-def print_trim(code, untrimmed, reached, supply, fsel=0):
+def print_trim(code, transients, reached, supply, fsel=0):
     print(f"code = {code}")
     print(f"fsel = {fsel}")
-    print(f"untrimmed_khz = {untrimmed:.3f}")
+    print(f"search_runs = {transients}")
     print(f"search_khz = {reached:.3f}")
     for freq in supply:
         print(f"freq_khz = {freq:.3f}")

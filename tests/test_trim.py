@@ -99,10 +99,76 @@ def test_target_outside_range_ends_at_a_rail():
 
 
 def test_missing_frequency_fails():
+    current_map = current_map_of(plant(250.0))
     with pytest.raises(TrimError):
-        search(lambda code: math.nan)
+        find_code(lambda code: math.nan, current_map)
     with pytest.raises(TrimError):
-        search(lambda code: None)
+        find_code(lambda code: None, current_map)
+
+
+@pytest.mark.parametrize("untrimmed", [150.0, 200.0, 330.0, 400.0])
+def test_far_start_jumps_through_r_hp(untrimmed):
+    # from the default code a target many codes away is reached without walking the map
+    measure = plant(untrimmed)
+    code, _, runs = search(measure)
+    assert code == nearest(measure)
+    assert len(runs) <= 3
+
+
+@pytest.mark.parametrize("offset", [-2, 0, 2])
+def test_good_start_needs_one_or_two_transients(offset):
+    measure = plant(262.0)
+    best = nearest(measure)
+    code, _, runs = search(measure, start=best + offset)
+    assert code == best
+    assert len(runs) == (1 if offset == 0 else 2)
+
+
+def test_predicted_frequency_from_current_capacitance_and_swing():
+    # 2.4912 uA into 5.2391 pF (plus the 0.25 pF load) over 0.89778 V, with 23 ns of delay
+    # on each turn: 3.9563 us of ramps and 46 ns of delays
+    assert trim.predicted_khz(2.4912e-6, 5.2391e-12, 0.89778) == pytest.approx(249.84, abs=0.02)
+    # twice the current, close to twice the frequency; twice the swing, about half
+    assert trim.predicted_khz(2 * 2.4912e-6, 5.2391e-12, 0.89778) == pytest.approx(494.0, abs=0.5)
+    assert trim.predicted_khz(2.4912e-6, 5.2391e-12, 2 * 0.89778) == pytest.approx(125.6, abs=0.2)
+
+
+class MapSimulator:
+    """A DC map and clock for first_code and search."""
+
+    def __init__(self, scale, capacitance=5.2391e-12, swing=0.89778, broken=None):
+        self.scale, self.capacitance, self.swing, self.broken = scale, capacitance, swing, broken
+        self.transients = []
+
+    def reference_map(self, first, last):
+        currents = {c: self.scale * 2.4912e-6 * trim.relative_resistance(108) / trim.relative_resistance(c)
+                    for c in range(first, last + 1)}
+        if self.broken == "current":
+            currents[DEFAULT_CODE] = 0.0
+        return currents, (0.0 if self.broken == "capacitance" else self.capacitance), self.swing
+
+    def current_map(self, first, last):
+        return self.reference_map(first, last)[0]
+
+    def frequency(self, code, vdd, temp, fsel=None):
+        self.transients.append((code, fsel))
+        return trim.predicted_khz(self.current_map(code, code)[code], self.capacitance, self.swing) * 1.002
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.85, 1.25])
+def test_search_starts_from_the_map_and_runs_with_fsel_low(scale):
+    sim = MapSimulator(scale)
+    found, _, runs = trim.search(sim)
+    transients = list(sim.transients)
+    assert len(transients) <= 2 and all(fsel == 0 for _, fsel in transients)
+    assert found == nearest(lambda c: sim.frequency(c, 1.8, 27))
+    assert trim.first_code(sim)[0] in runs
+
+
+@pytest.mark.parametrize("broken", ["current", "capacitance"])
+def test_first_code_refuses_an_empty_map(broken):
+    with pytest.raises(TrimError, match="no prediction"):
+        trim.first_code(MapSimulator(1.0, broken=broken))
 
 
 @pytest.mark.parametrize("broken", ["missing", "zero", "nan"])
