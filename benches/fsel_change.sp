@@ -51,7 +51,7 @@ alter rfsel = 1e12
 * t_limit only bounds a run whose trigger never completes; the bench then fails on the
 * missing changes.
 stop when v(done) > 0.9
-tran 20n $&t_limit_c 0 20n
+tran 10n $&t_limit_c 0 10n
 wrdata change.txt v(clk) v(fsel) v(ready) v(xdut.xramp.vgp) v(tri)
 .endc
 .end

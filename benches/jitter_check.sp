@@ -13,7 +13,7 @@ inoise 0 tri dc 0 trrandom(2 {noise_step} 0 {sigma_a} 0)
 .control
 set num_threads=1
 save v(clk)
-tran 20n 170u 0 20n
+tran 10n 170u 0 10n
 wrdata clk.txt v(clk)
 .endc
 .end

@@ -4,11 +4,12 @@
 .param code=97 t_wake=0.5u t_stop={24u - 7u*fsel}
 
 * Truncation error held tight (trtol=1) so that the time step shrinks at the comparator and
-* latch edges and stays long on the ramps: at a 20 ns maximum step single periods agree
-* within 0.003% of a 1 ns-step run at the default tolerance at tt, ss_cold and ff_hot
-* (stepcheck, in the crossing runs).
+* latch edges and stays long on the ramps. The maximum step is 10 ns, because at 20 ns the
+* class-AB VMID follower's spikes at each turnaround moved clock edges at ff_hot, and single
+* periods scattered by 0.5% where a 10 ns and a 2 ns step agree within 0.001% (stepcheck, in
+* the crossing runs, holds the bench step to a 1 ns reference).
 .option trtol=1
-.tran 20n {t_stop} 0 20n
+.tran 10n {t_stop} 0 10n
 
 * END OF RUN
 * Two flip-flops take the first and second CLK rise after 10 us, and the run stops once the

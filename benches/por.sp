@@ -21,7 +21,7 @@ rpd pd_s pd 1k
 .control
 set num_threads=1
 save v(clk) v(ready) v(resetb) v(vdd)
-tran 20n 40u 0 20n
+tran 10n 40u 0 10n
 wrdata clk.txt v(clk)
 wrdata ready.txt v(ready)
 wrdata resetb.txt v(resetb)

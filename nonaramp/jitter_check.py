@@ -21,7 +21,7 @@ from .model_bench import MODES, ModelRunError, ramp_parameters
 from .trim import TrimError, corner_environment, trimmed
 from .waveform import MeasureError, crossings, load_wrdata
 
-# A whole number of the deck's 20 ns maximum step: at 50 ns the source held one value for the
+# A whole number of the deck's 10 ns maximum step: at 50 ns the source held one value for the
 # whole run in ngspice 45.
 STEP = 40e-9
 BAND = (10e3, 200e3)

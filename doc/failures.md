@@ -182,6 +182,16 @@ runs at the corner named, on the schematic unless an entry says the core was ext
   supply current within 0.03% (`signoff sim signoff/nonaramp.toml osc --samples 0 --at
   fsel=0,1`, 2026-12-23). A run at tt took 31 s in place of 53 s.
 
+- **Clock edges moved by the time step at ff_hot after the class-AB follower.** In the CI run
+  of the first fast-carrier build (core extracted, other blocks schematic) the wake bench read
+  0.47% at ff_hot against 0.03% before, and the model missed the transistors by 0.63%. The
+  single periods there scattered from 3983.6 to 4002.6 ns: the new VMID follower answers each
+  turnaround with a spike of up to 60 mV lasting tens of ns, and at a 20 ns maximum step the
+  solver placed the comparator edges unevenly around it. A rerun of the same deck at 10 ns
+  and at 2 ns gave regular periods of 4002.40 and 4002.43 ns, and at 10 ns it ran faster than
+  at 20 ns, with fewer rejected steps. The edge benches (osc, wake, por, fsel_change and the
+  jitter check) now take a 10 ns maximum step.
+
 ## Drawn core
 
 - **Generator calls failed at the first device.** A script procedure named `snap` replaced
