@@ -363,3 +363,104 @@ and schematic blocks. The rows above keep the results of their own run.
      - The deck runs to 24 us in one piece, about 30% longer for a fast part.
      - ``trim`` in the CI run of commit fb908e7: ff_hot code 157 measured at 250.29 kHz, the
        search brackets with codes 156 and 157; CI on a clean clone 13 min 1 s.
+
+Review of the signed-off macro and of the third revision
+--------------------------------------------------------
+
+The signed-off macro was read as netlists, schematics, layout and plots, and the third
+revision of the plan (second carrier, drawing of every block) was read against it. Results in
+this table come from ``signoff run`` on both configurations in the CI run of commit @CI_COMMIT@
+on 2026-12-23 (``.ci/run`` on a clean clone), with ``nr_core`` extracted and every other block
+from its schematic, unless a row names another run. Fast-mode figures are taken with FSEL high at
+the code that the search finds with FSEL low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run and present result
+   * - R6-1
+     - ``make osc``, the main job, failed on a fresh clone: the models configuration simulates
+       the extracted core from build/layout/nr_core.gds, which only ``make layout`` wrote.
+     - serious
+     - Every target that simulates the macro depends on the layout, and CI runs ``make osc``
+       on its clean clone before the tests.
+     - ``make osc`` in ``.ci/run``: @MAKE_OSC@, met.
+   * - R6-2
+     - The schematics were label grids with no wire, and the core's units were separate
+       symbols, so the topology could not be read in xschem.
+     - serious
+     - nr_core, nr_ladder, nr_fol_mid, nr_por and nr_valid are drawn again as circuits with
+       wires, unit arrays as instance arrays (MPC[7:0] and the like) and the size reasons beside
+       each device. The other schematics follow when their blocks are drawn.
+     - Reading. Each redrawn netlist was compared device by device with the one before (the
+       circuits that did not change matched exactly); LVS of the core matches its layout.
+   * - R6-3
+     - nr_por.sch and nr_valid.sch were written by a script that was not in the repository.
+     - moderate
+     - Both are drawn again as circuits (R6-2) and are sources. MT of nr_valid changed as
+       R6-5 says, and nothing else.
+     - Reading; ``por`` @POR@.
+   * - R6-4
+     - The 210 fF from metal 4 to metal 3 on TRI was called an extraction artefact.
+     - minor
+     - The design failure note now says that it is the top-plate wiring over the bottom
+       plates, in parallel with C_ramp, and in every extracted figure.
+     - Reading.
+   * - R6-5
+     - nr_valid's MT (pfet_01v8, W 0.42, L 20) fell in a bin whose Pclm is negative at ss,
+       which stops ngspice unless its model check is off.
+     - minor
+     - MT is two W 0.42, L 10 units in series, in a bin that passes the check.
+     - benches/valid_cell.sp run with the check on at ss, 1.62 V, -40 C, at tt and at ff,
+       1.98 V, 85 C: runs through; release 36.50, 48.73 and 60.86 mV above VM_R.
+   * - R6-6
+     - The trim search was shared between benches through build/trim_search.
+     - moderate
+     - Each bench that needs the code runs its own search: the DC map of the charge current,
+       the capacitance at TRI and the threshold swing predict a code, one transient there, and a
+       second only where the map points to a neighbour. Nothing under build/ is read by a bench
+       that another bench wrote.
+     - ``trim`` at the three corners in both modes: @TRIM_RUNS@.
+   * - R7-1
+     - With MPF and MNF equal to MPC and MNC the comparator delays leave the 500 kHz clock
+       about 1.2% low, and the fast budget did not close.
+     - serious
+     - FSEL moves VH and VL inward by s (tdH + tdL)/2 through a switched ladder tap:
+       5.29 mV at tt (0.294% of VDD), from tdH + tdL = 23.3 ns and s = 0.454 mV/ns of the model
+       bench at tt. The fast-mode ratio trim was not needed.
+     - ``freq_trimmed_fast``: @FREQ_FAST@; ``amplitude_fast``: @AMP_FAST@.
+   * - R7-2
+     - The VMID follower's class-A sink of 1.5 I_ref could not take the fast mode's 2 I_ref.
+     - serious
+     - Class-AB output, idle 0.61 uA in the output and 3.0 uA in the cell (5.7 uA before),
+       holding well past 2 I_ref at every corner.
+     - ``pm_mid_fast``: @PM_MID_FAST@; ``turnaround_fast``: @TURN_FAST@.
+   * - R7-3
+     - A tied-on source switch only in MPC and MNC would have moved the slow mode's duty.
+     - serious
+     - Every unit of MP0, MPC, MPN, MPF, MND, MNC and MNF carries the same source switch
+       (pfet 4/0.25, nfet 2/0.5, at most 0.65 mV of drop at any corner), tied on except in MPF
+       and MNF.
+     - ``duty``: @DUTY@; ``duty_fast``: @DUTY_FAST@; ``duty_3sigma`` and
+       ``duty_3sigma_fast``: @DUTY3@.
+   * - R7-4
+     - The fast rows would have trimmed the fast mode if the search ran with FSEL high.
+     - serious
+     - The search always runs with FSEL low; the run parameters come after the deck's
+       defaults, so the search's FSEL low and the measuring runs' FSEL high both hold, and every
+       fast figure prints the code beside it.
+     - Every fast row prints ``code`` and ``fsel``; ``trim`` finds the same code in both modes
+       at each corner (@CODES@).
+   * - R7-5
+     - Drawing the leaves would disarm the planted circuit faults in their schematics.
+     - serious
+     - ``fault_circuit`` (the VL follower on the mid tap) and ``fault_circuit_model`` (the VH
+       follower wired with its outputs exchanged) are patches of the ramp generator's SPICE.
+       The first example of the plan, the VH comparator ahead of the filter, moved the jitter
+       estimate from 1.50 to 1.77 ns only (design failures).
+     - Both caught: @FAULTS@.

@@ -25,6 +25,9 @@ MAX_RUNS = 6
 MAP_WINDOW = 6
 C_LOAD = 0.25e-12
 DELAY_SUM = 23e-9
+# The first transient of every search in a CI run read 2.4 to 2.6% under the prediction with
+# the whole map current at tt, ss_cold and ff_hot alike.
+RAMP_SHARE = 0.974
 
 # R_hp(code) / R_hp(97) = (134 + code) / 231, from 0.58 at code 0 to 1.68 at code 255
 BASE_UNITS = 134
@@ -99,9 +102,10 @@ def predicted_khz(current, capacitance, swing):
     """Clock frequency from the charge current, the ramp capacitance and the threshold swing.
 
     C_LOAD and DELAY_SUM stand for what the DC map leaves out: the TRI load and the comparator
-    inputs, and the two comparator delays (tdH + tdL at tt, from the model bench).
+    inputs, and the two comparator delays (tdH + tdL at tt, from the model bench). RAMP_SHARE is
+    the part of the map's current that charges TRI in the running macro.
     """
-    period = 2 * (capacitance + C_LOAD) * swing / current + 2 * DELAY_SUM
+    period = 2 * (capacitance + C_LOAD) * swing / (RAMP_SHARE * current) + 2 * DELAY_SUM
     return 1e-3 / period
 
 

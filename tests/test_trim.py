@@ -125,12 +125,12 @@ def test_good_start_needs_one_or_two_transients(offset):
 
 
 def test_predicted_frequency_from_current_capacitance_and_swing():
-    # 2.4912 uA into 5.2391 pF (plus the 0.25 pF load) over 0.89778 V, with 23 ns of delay
-    # on each turn: 3.9563 us of ramps and 46 ns of delays
-    assert trim.predicted_khz(2.4912e-6, 5.2391e-12, 0.89778) == pytest.approx(249.84, abs=0.02)
+    # 2.5577 uA of map current (2.4912 uA on the ramp) into 5.2391 pF plus the 0.25 pF load
+    # over 0.89778 V, with 23 ns of delay on each turn: 3.9563 us of ramps and 46 ns of delays
+    assert trim.predicted_khz(2.4912e-6 / 0.974, 5.2391e-12, 0.89778) == pytest.approx(249.84, abs=0.02)
     # twice the current, close to twice the frequency; twice the swing, about half
-    assert trim.predicted_khz(2 * 2.4912e-6, 5.2391e-12, 0.89778) == pytest.approx(494.0, abs=0.5)
-    assert trim.predicted_khz(2.4912e-6, 5.2391e-12, 2 * 0.89778) == pytest.approx(125.6, abs=0.2)
+    assert trim.predicted_khz(2 * 2.4912e-6 / 0.974, 5.2391e-12, 0.89778) == pytest.approx(494.0, abs=0.5)
+    assert trim.predicted_khz(2.4912e-6 / 0.974, 5.2391e-12, 2 * 0.89778) == pytest.approx(125.6, abs=0.2)
 
 
 class MapSimulator:
