@@ -464,3 +464,9 @@ the code that the search finds with FSEL low.
        The first example of the plan, the VH comparator ahead of the filter, moved the jitter
        estimate from 1.50 to 1.77 ns only (design failures).
      - Both caught: @FAULTS@.
+   * - R7-6
+     - Neither pin table nor block diagram named FSEL, and the README called ``signoff/pending``
+       empty.
+     - serious
+     - FSEL is in both, driven and static; the sentence names the seven undrawn blocks.
+     - Both documents read after the change.

@@ -19,6 +19,9 @@ VDD ─┬─ nr_ladder ─ VH_R ─ nr_fol_n ─ RC ─ VH ──────�
      ├─ nr_r5 (R_hp, R_gp, ganged trim) ─ NODE ◄─ nr_core ─ TRI ─► nr_cmp_p ── S ─┘        └─ CLK, CLKB
      └─ nr_bias (from VGP: VCP, VCN, comparator and follower currents)
 
+FSEL ─┬─► nr_ladder
+      └─► nr_core
+
 PD ─┬─► every analog block, nr_por and nr_valid
     ├─► nr_por ─ PORB ─► nr_valid ◄─ VH, VM_R
     │                      └─ RESETB ─┐
@@ -32,6 +35,7 @@ PD ─┬─► every analog block, nr_por and nr_valid
 | VDD, VSS | supply | 1.62 to 1.98 V, shared with the bridge |
 | PD | in | Power-down, active high. Stops the ramp, holds TRI at VSS, CLK low and CLKB high |
 | TRIM0 to TRIM7 | in | Frequency trim code, static, TRIM7 the MSB. The default code 97 gives about 250 kHz at typical |
+| FSEL | in | Carrier select, static. Low gives the 250 kHz carrier that this document describes, and high selects the second carrier. Must be driven, never left floating. The high state is not characterised in this document |
 | TRI | out | Triangle carrier, the ramp node itself. Load up to 0.2 pF and two comparator inputs |
 | CLK, CLKB | out | Clock and its complement, rail to rail, 50 fF and one inverter each. CLK is high while TRI rises |
 | READY | out | Carrier valid after wake-up, from `nr_ctrl`. Rises on the fourth CLK rise after PD falls and the power-on reset ends, falls at once when PD rises |
@@ -86,7 +90,8 @@ samples at each corner. Rows marked (own) are the project's own, beside the spec
 The jitter figure is an estimate from .noise at the operating point: ngspice has no periodic
 noise analysis, and the kit's poly resistors make thermal noise only, no flicker noise. The
 estimate is 1.19 ns from the ramp current, 0.78 ns from the comparators and 0.42 ns from the
-thresholds at tt. Both configurations end SIGNOFF PASS, and `signoff/pending` is empty.
+thresholds at tt. Both configurations ended SIGNOFF PASS in that run. `signoff/pending` now
+lists the seven blocks that are not drawn yet.
 
 The drawn core passes DRC with no error in Magic and in KLayout, matches its schematic in LVS,
 and is extracted with capacitance only (`signoff run signoff/nr_core.toml`, SIGNOFF PASS in

@@ -23,6 +23,9 @@ VDD ─┬─ nr_ladder ─ VH_R ─ nr_fol_n ─ RC ─ VH ──────�
      ├─ nr_r5 (R_hp, R_gp, ganged trim) ─ NODE ◄─ nr_core ─ TRI ─► nr_cmp_p ── S ─┘        └─ CLK, CLKB
      └─ nr_bias (from VGP: VCP, VCN, comparator and follower currents)
 
+FSEL ─┬─► nr_ladder
+      └─► nr_core
+
 PD ──┬──────────────────────────────► every analog block above, nr_por and nr_valid
      ├─► nr_por ─── PORB ───► nr_valid ◄── VH, VM_R
      │                          └── RESETB ───┐
@@ -42,6 +45,7 @@ layout. `nr_ctrl` is SystemVerilog through the stock OpenROAD flow on sky130hd, 
 | VDD, VSS | supply | 1.62 to 1.98 V, shared with the bridge |
 | PD | in | Power-down, active high. Stops the ramp and holds every output at a defined level |
 | TRIM0 to TRIM7 | in | Frequency trim code, static, TRIM7 the MSB. The default code 97 gives about 250 kHz at typical |
+| FSEL | in | Carrier select, static. Low gives the 250 kHz carrier that this document describes, and high selects the second carrier. Must be driven, never left floating. The high state is not characterised in this document |
 | TRI | out | Triangle carrier, the ramp node itself. Load up to 0.2 pF and two comparator inputs |
 | CLK, CLKB | out | Clock and its complement, rail to rail, 50 fF and one inverter each. CLK is high while TRI rises |
 | READY | out | Carrier valid after wake-up, cleared at once by PD or by the power-on reset |
