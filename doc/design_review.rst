@@ -465,8 +465,7 @@ the code that the search finds with FSEL low.
        estimate from 1.50 to 1.77 ns only (design failures).
      - Both caught: @FAULTS@.
    * - R7-6
-     - Neither pin table nor block diagram named FSEL, and the README called ``signoff/pending``
-       empty.
+     - No pin table or block diagram named FSEL; the README called ``signoff/pending`` empty.
      - serious
-     - FSEL is in both, driven and static; the sentence names the seven undrawn blocks.
-     - Both documents read after the change.
+     - Both now name FSEL, driven and static; the sentence names the seven undrawn blocks.
+     - Pin tables, diagrams and sentence read after the change; no run.
